@@ -1,0 +1,217 @@
+POWQO top: whole macro from en, codes 0 and 7
+* ---------------------------------------------------------------------------
+* top.sp  whole-macro start-up, LO swing, power and divider
+* ---------------------------------------------------------------------------
+
+.include ../spice/powqo.spice
+
+.param b0v=0 b1v=0 b2v=0 vtv=0.2 en0=0 sig=1u
+
+* ---------------------------------------------------------------------------
+* supplies and inputs
+* ---------------------------------------------------------------------------
+Vdd     vdd     0   {vdd}
+Iref    iref    0   50u
+Ven     en_s    0   pulse({en0} {vdd} 1n 100p 100p 1 2)
+Ren     en_s    en  500
+Vtest   test_s  0   {vdd}
+Rtest   test_s  test_en 500
+Vb0     b0_s    0   {b0v*vdd}
+Rb0     b0_s    b0  500
+Vb1     b1_s    0   {b1v*vdd}
+Rb1     b1_s    b1  500
+Vb2     b2_s    0   {b2v*vdd}
+Rb2     b2_s    b2  500
+Vtune   vt_s    0   {vtv}
+Rtune   vt_s    vtune 1k
+
+* ---------------------------------------------------------------------------
+* macro and its loads
+* ---------------------------------------------------------------------------
+Xdut  iref en test_en b0 b1 b2 vtune lo_ip lo_in lo_qp lo_qn div_out det_out det_ref vdd 0 powqo
+
+Vsd     sd      0   0.6
+Xmip    lo_ip   sd  0   mixer_load
+Xmin    lo_in   sd  0   mixer_load
+Xmqp    lo_qp   sd  0   mixer_load
+Xmqn    lo_qn   sd  0   mixer_load
+Cdiv    div_out 0   50f
+Cdet    det_out 0   2p
+Cref    det_ref 0   2p
+
+* ---------------------------------------------------------------------------
+* start-up noise across each tank
+* ---------------------------------------------------------------------------
+* Gaussian, 50 ps steps, sized in the control section from the tank's own
+* input-referred noise current, so the start does not rest on round-off.
+Inzi    xdut.xrf.ip  xdut.xrf.in  dc 0 trrandom(2 50p 0 {sig} 0)
+Inzq    xdut.xrf.qp  xdut.xrf.qn  dc 0 trrandom(2 50p 0 {sig} 0)
+Iac     xdut.xrf.ip  xdut.xrf.in  dc 0 ac 1
+
+.control
+set num_threads=1
+let vsup = @vdd[dc]
+set vs = "$&vsup"
+set found = 0
+set t90_worst = 0
+set settle_worst = 0
+set swing_worst = 1000
+set lead_worst = 90
+set power_code0 = 0
+
+foreach code 0 7
+  if $code = 0
+    alterparam b0v=0
+    alterparam b1v=0
+    alterparam b2v=0
+    alterparam vtv=0.2
+  else
+    alterparam b0v=1
+    alterparam b1v=1
+    alterparam b2v=1
+    alterparam vtv=0.9
+  end
+
+  * noise at the running bias point
+  alterparam en0=$vs
+  alterparam sig=0
+  reset
+  noise v(xdut.xrf.ip, xdut.xrf.in) Iac lin 3 2.3e9 2.6e9
+  setplot noise1
+  let sigma = mean(inoise_spectrum)/sqrt(2*50e-12)
+  set sigval = "$&sigma"
+  echo "code $code: tank noise current step sigma $sigval A"
+  alterparam en0=0
+  alterparam sig=$sigval
+  reset
+
+  save v(xdut.xrf.ip) v(xdut.xrf.in) v(xdut.xrf.qp) v(xdut.xrf.qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(div_out) v(en) i(Vdd) v(xdut.xrf.xcore.xi.t)
+  tran 10p 135n
+  let vsup = $vs
+  let vtank = v(xdut.xrf.ip) - v(xdut.xrf.in)
+  let vloi = v(lo_ip) - v(lo_in)
+  let vloq = v(lo_qp) - v(lo_qn)
+
+  * final amplitude and start-up
+  let ten = -1
+  let afin = -1
+  let t90 = -1
+  meas tran ten when v(en)=$&vsup/2 rise=1
+  meas tran afin pp vtank from=115n to=135n
+  let thr = 0.45*afin
+  meas tran t90 when vtank=$&thr rise=1
+  if (ten > 0) & (afin > 0) & (t90 > ten)
+    let t90ns = (t90 - ten)*1e9
+    echo "code $code: amplitude $&afin Vpp differential, t90 $&t90ns ns"
+    if $&t90ns > $t90_worst
+      set t90_worst = "$&t90ns"
+    end
+    let count = $found + 1
+    set found = "$&count"
+  end
+
+  * LO settling and swing
+  let hi = 0.95*vsup
+  let lo = 0.05*vsup
+  let half = 0.5*vsup
+  foreach out lo_ip lo_in lo_qp lo_qn
+    let th = -1
+    let tl = -1
+    let sw = -1
+    meas tran th when v($out)=$&hi rise=1
+    meas tran tl when v($out)=$&lo fall=1
+    meas tran sw pp v($out) from=115n to=135n
+    if (th > 0) & (tl > 0) & (sw > 0)
+      let ts = (th - ten)*1e9
+      if tl > th
+        let ts = (tl - ten)*1e9
+      end
+      let swp = 100*sw/vsup
+      echo "code $code: $out settles in $&ts ns, swing $&swp %"
+      if $&ts > $settle_worst
+        set settle_worst = "$&ts"
+      end
+      if $&swp < $swing_worst
+        set swing_worst = "$&swp"
+      end
+      let count = $found + 1
+    set found = "$&count"
+    end
+  end
+
+  * duty cycles
+  foreach out lo_ip lo_in lo_qp lo_qn div_out
+    let tr1 = -1
+    let tf1 = -1
+    let tr2 = -1
+    meas tran tr1 when v($out)=$&half rise=1 from=70n
+    meas tran tf1 when v($out)=$&half fall=1 from=$&tr1
+    meas tran tr2 when v($out)=$&half rise=2 from=70n
+    if (tr1 > 0) & (tf1 > tr1) & (tr2 > tf1)
+      let duty = 100*(tf1 - tr1)/(tr2 - tr1)
+      echo "code $code: $out duty $&duty %"
+    end
+  end
+
+  * I lead over Q at 100 ns after en
+  let tck = ten + 100n
+  let ti = -1
+  let tq = -1
+  let ti2 = -1
+  meas tran ti when vloi=0 rise=1 from=$&tck
+  meas tran tq when vloq=0 rise=1 from=$&ti
+  meas tran ti2 when vloi=0 rise=2 from=$&tck
+  if (ti > 0) & (tq > ti) & (ti2 > ti)
+    let lead = 360*(tq - ti)/(ti2 - ti)
+    if lead > 180
+      let lead = lead - 360
+    end
+    echo "code $code: I leads Q by $&lead deg at 100 ns"
+    if abs($&lead - 90) > abs($lead_worst - 90)
+      set lead_worst = "$&lead"
+    end
+    let count = $found + 1
+    set found = "$&count"
+  end
+
+  * divider ratio over 8 output periods
+  let d1 = -1
+  let d9 = -1
+  let f1 = -1
+  let f2 = -1
+  meas tran d1 when v(div_out)=$&half rise=1 from=55n
+  meas tran d9 when v(div_out)=$&half rise=9 from=55n
+  meas tran f1 when vtank=0 rise=1 from=$&d1
+  meas tran f2 when vtank=0 rise=101 from=$&d1
+  if (d1 > 0) & (d9 > d1) & (f2 > f1)
+    let ratio = (d9 - d1)/8/((f2 - f1)/100)
+    let fosc = 100/(f2 - f1)/1e9
+    echo "code $code: oscillation $&fosc GHz, divider ratio $&ratio"
+  end
+
+  * tail source-drain voltage
+  meas tran vti avg v(xdut.xrf.xcore.xi.t) from=115n to=135n
+  let vsd_tail = vsup - vti
+  echo "code $code: I tail Vsd $&vsd_tail V"
+
+  * power with test mode on
+  let idd = 0
+  meas tran idd avg i(Vdd) from=115n to=135n
+  if $code = 0
+    let pw = -idd*vsup*1e3
+    set power_code0 = "$&pw"
+  end
+  destroy all
+end
+
+if $found = 12
+  echo "t90_ns = $t90_worst"
+  echo "lo_settle_ns = $settle_worst"
+  echo "lo_swing_pct = $swing_worst"
+  echo "i_lead_100ns_deg = $lead_worst"
+end
+if $power_code0 > 0
+  echo "power_mw = $power_code0"
+end
+.endc
+.end

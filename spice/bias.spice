@@ -1,0 +1,76 @@
+* ---------------------------------------------------------------------------
+* bias.spice  reference mirrors, tail and pair-gate bias, gating
+* ---------------------------------------------------------------------------
+* iref is a 50 uA sink outside the macro. Every current below is a mirror of
+* it in 10 uA units (PMOS w=2u l=0.5u, NMOS w=1u l=0.5u). Nothing here is
+* matched between I and Q, so units are multiplied with m.
+
+.subckt bias iref en test_en vtail vpg ncml ndet vdd vss
+
+* ---------------------------------------------------------------------------
+* control decode
+* ---------------------------------------------------------------------------
+* en_b high when off, tm_b low only with en and test_en both high
+XMenp   en_b  en       vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u     $ logic inverter
+XMenn   en_b  en       vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XMtp1   tm_b  en       vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u     $ NAND2
+XMtp2   tm_b  test_en  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u
+XMtn1   tm_b  en       tmx   vss  sg13_lv_nmos  w=1u    l=0.13u
+XMtn2   tmx   test_en  vss   vss  sg13_lv_nmos  w=1u    l=0.13u
+
+* ---------------------------------------------------------------------------
+* iref diode
+* ---------------------------------------------------------------------------
+XMr     iref  iref  vdd  vdd  sg13_lv_pmos  w=2u  l=0.5u  m=5   $ Vsg about 0.62 V at 10 uA a unit
+
+* ---------------------------------------------------------------------------
+* NMOS reference, 40 uA
+* ---------------------------------------------------------------------------
+XMs1    nsw   en_b  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u   $ en switch, 0.1 V drop
+XMp1    nref  iref  nsw   vdd  sg13_lv_pmos  w=2u    l=0.5u  m=4   $ 40 uA
+XMn1    nref  nref  vss   vss  sg13_lv_nmos  w=1u    l=0.5u  m=4   $ 10 uA a unit
+XMn1off nref  en_b  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u   $ off clamp
+
+* ---------------------------------------------------------------------------
+* tail gate line, 224 uA diode
+* ---------------------------------------------------------------------------
+* The diode takes 1/8 of a tail so that the line, about 3 pF of tail gates,
+* is pulled from vdd to its bias within 20 ns of en.
+XMtd    vtail  vtail  vdd  vdd  sg13_lv_pmos  w=17.5u  l=0.5u  ng=5  m=2   $ 1/8 of one tail
+XMtoff  vtail  en     vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u        $ line held at vdd when off
+XMten   vtx    en     vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=4  $ en switch, 20 mV drop
+XMtk    vtail  nref   vtx  vss  sg13_lv_nmos  w=5.6u   l=0.5u  m=4    $ 224 uA
+Cw_vtail vtail vss 200f
+
+* ---------------------------------------------------------------------------
+* PMOS pair gate bias
+* ---------------------------------------------------------------------------
+* vpg sits one pair-device Vsg below vdd - Ihead * Rhead, so the tail node
+* keeps about 0.27 V over every corner and supply. The replica runs at the
+* pair's 10 uA/um. vpg is held at vss while off, so the replica pulls it up
+* hard at en instead of a small sink slewing it down.
+XRhead  vdd    vsrc   vss  rppd  w=1u  l=6.7u  b=0                   $ 1.8 kohm, 0.27 V at 150 uA
+XMpr    vpg    vpg    vsrc vdd   sg13_lv_pmos  w=7.5u  l=0.13u  ng=3  m=2   $ pair replica
+XMpk    vpg    nref   vss  vss   sg13_lv_nmos  w=5u    l=0.5u  m=3          $ 150 uA
+XMpoff  vpg    en_b   vss  vss   sg13_lv_nmos  w=1u    l=0.13u        $ held at vss while off
+XCvpg   vpg    vss    cap_cmim  w=12u  l=12u                          $ 0.2 pF, replica noise
+Cw_vpg  vpg    vss    50f
+
+* ---------------------------------------------------------------------------
+* CML divider bias, test mode only
+* ---------------------------------------------------------------------------
+XMcs    csw    tm_b   vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u   $ test-mode switch
+XMc1    ncml   iref   csw   vdd  sg13_lv_pmos  w=2u    l=0.5u  m=4   $ 40 uA
+XMcn    ncml   ncml   vss   vss  sg13_lv_nmos  w=1u    l=0.5u  m=4   $ diode of the CML tails
+XMcoff  ncml   tm_b   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u   $ tails off outside test mode
+Cw_ncml ncml   vss    30f
+
+* ---------------------------------------------------------------------------
+* detector bias, on with en
+* ---------------------------------------------------------------------------
+XMd1    ndet   iref   nsw   vdd  sg13_lv_pmos  w=2u    l=0.5u  m=2   $ 20 uA
+XMdn    ndet   ndet   vss   vss  sg13_lv_nmos  w=1u    l=0.5u  m=2   $ diode of the detector sinks
+XMdoff  ndet   en_b   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+Cw_ndet ndet   vss    20f
+
+.ends bias
