@@ -25,16 +25,16 @@ XCgp    inp   gp     cap_cmim  w=10u  l=10u                   $ 150 fF, 50x the 
 XCgn    inn   gn     cap_cmim  w=10u  l=10u
 XRgp    gp    vbias  vss  rppd  w=0.5u  l=190u  b=0           $ 100 kohm, 15 ns with the coupling cap
 XRgn    gn    vbias  vss  rppd  w=0.5u  l=190u  b=0
-XMfp    vdd   gp     pk   vss  sg13_lv_nmos  w=2u  l=0.13u     $ 5 uA/um at rest
-XMfn    vdd   gn     pk   vss  sg13_lv_nmos  w=2u  l=0.13u
+XMfp    vdd   gp     pk   vss  sg13_lv_nmos  w=8u  l=0.13u     $ 8x the replica, which matches the peak current
+XMfn    vdd   gn     pk   vss  sg13_lv_nmos  w=8u  l=0.13u
 XMsk    pk    ndet   vss  vss  sg13_lv_nmos  w=1u  l=0.5u      $ 10 uA, 8 mV droop a period
 XChold  pk    vss    cap_cmim  w=18u  l=18u                   $ 0.5 pF hold
 
 * ---------------------------------------------------------------------------
 * replica at the bias point
 * ---------------------------------------------------------------------------
-XMrp    vdd   vbias  rf   vss  sg13_lv_nmos  w=2u  l=0.13u     $ same pair as the followers
-XMrn    vdd   vbias  rf   vss  sg13_lv_nmos  w=2u  l=0.13u
+XMrp    vdd   vbias  rf   vss  sg13_lv_nmos  w=1u  l=0.13u     $ 10 uA in 2 um, the followers' density at the peak
+XMrn    vdd   vbias  rf   vss  sg13_lv_nmos  w=1u  l=0.13u
 XMrk    rf    ndet   vss  vss  sg13_lv_nmos  w=1u  l=0.5u      $ 10 uA
 XCref   rf    vss    cap_cmim  w=18u  l=18u
 

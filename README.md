@@ -35,3 +35,31 @@ gate load.
 
 The circuit is hand-written SPICE in `spice/`, one block a file. `qvco_rf`
 holds everything that touches a tank, and `powqo` adds the divider.
+
+The table below lists the leaf cells. Currents are from the schematic at tt.
+
+| Cell | Function |
+|---|---|
+| qvco_core | both oscillators: tails, NMOS and PMOS pairs, lagged coupling pairs, varactors, bank with switch drivers |
+| bias | iref mirrors, tail gate line, pair-gate replica, CML and detector bias, en and test_en decode |
+| inductor | 3.0 nH lumped model, Q = 10 at 2.44 GHz, 25 fF to substrate at each port |
+| lo_buffer | cap_cmim input, self-biased first inverter with split feedback, chain to one mixer load |
+| tap_buffer | the same input stage, smaller, clocks the CML divider |
+| cml_div2 | CML master-slave divide-by-2, 4:1 hold-to-sense clock pairs |
+| cml2cmos | CML to rail-to-rail converter |
+| cmos_div2 | static transmission-gate divide-by-2 |
+| peak_det | AC-coupled NMOS peak followers and a replica, switched to the pins by test_en |
+| mixer_load | two sg13_lv_nmos gates, W = 8 um, L = 0.13 um, and 20 fF of wire (bench side) |
+
+## 2 Using it
+
+Two commands cover the work:
+
+| Command | What it does |
+|---|---|
+| `make sim` | the whole circuit at typical through the top bench, printing its figures |
+| `make test` | builds the sizing tables and the gm/ID plot, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+
+`make bench BENCH=tune CORNER=ss_hot` runs one bench at one corner, and `make tables` writes the gm/ID and delay tables into `build/tables/`. `.ci/run` installs what the checks use and calls `make test`.
+
+The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
