@@ -60,26 +60,27 @@ alterparam mode=0
 alterparam vtv=0.2
 alterparam up=1
 reset
-save v(xdut.ip) v(xdut.in)
+save v(xdut.ip) v(xdut.in) v(vdd)
 tran 10p 240n
 alterparam vtv=0.9
 alterparam up=0
 reset
-save v(xdut.ip) v(xdut.in)
+save v(xdut.ip) v(xdut.in) v(vdd)
 tran 10p 240n
 
-foreach run tran1 tran2
-  setplot $run
+foreach run 1 2
+  setplot tran$run
   let vtank = v(xdut.ip) - v(xdut.in)
   let freq = vector(8)*0
   let k = 0
   while k < 8
     let tend = (k + 1)*30e-9
+    let from1 = tend - 15e-9
     let w1 = -1
     let n1 = -1
-    meas tran w1 when vtank=0 rise=1 from=$&tend-15e-9
-    meas tran n1 when vtank=0 rise=31 from=$&tend-15e-9
-    if $run = tran1
+    meas tran w1 when vtank=0 rise=1 from=$&from1
+    meas tran n1 when vtank=0 rise=31 from=$&from1
+    if $run = 1
       let code = k
     else
       let code = 7 - k

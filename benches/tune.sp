@@ -65,22 +65,24 @@ save v(xdut.ip) v(xdut.in)
 tran 10p 480n
 
 * frequency at the end of each hold, from two 20 ns windows
-foreach run tran1 tran2
-  setplot $run
+foreach run 1 2
+  setplot tran$run
   let vtank = v(xdut.ip) - v(xdut.in)
   let freq = vector(8)*0
   let k = 0
   while k < 8
     let tend = (k + 1)*60e-9
+    let from1 = tend - 40e-9
+    let from2 = tend - 20e-9
     let w1 = -1
     let w2 = -1
     let n1 = -1
     let n2 = -1
-    meas tran w1 when vtank=0 rise=1 from=$&tend-40e-9
-    meas tran n1 when vtank=0 rise=41 from=$&tend-40e-9
-    meas tran w2 when vtank=0 rise=1 from=$&tend-20e-9
-    meas tran n2 when vtank=0 rise=41 from=$&tend-20e-9
-    if $run = tran1
+    meas tran w1 when vtank=0 rise=1 from=$&from1
+    meas tran n1 when vtank=0 rise=41 from=$&from1
+    meas tran w2 when vtank=0 rise=1 from=$&from2
+    meas tran n2 when vtank=0 rise=41 from=$&from2
+    if $run = 1
       let code = k
     else
       let code = 7 - k
@@ -89,12 +91,12 @@ foreach run tran1 tran2
       let fa = 40/(n1 - w1)/1e9
       let fb = 40/(n2 - w2)/1e9
       let drift = 100*abs(fb - fa)/fb
-      echo "$run code $&code: $&fb GHz, windows differ by $&drift %"
+      echo "run $run code $&code: $&fb GHz, windows differ by $&drift %"
       if drift < 0.05
         let freq[code] = fb
       end
     else
-      echo "$run code $&code: no oscillation found"
+      echo "run $run code $&code: no oscillation found"
     end
     let k = k + 1
   end

@@ -45,3 +45,45 @@ well beyond 2.8 GHz.
 
 ngspice 45 does not take a differential v(a,b) in a meas when statement. The
 benches form each difference with let and measure the vector instead.
+
+6. CML divider stuck at ss_hot
+==============================
+
+The first divide-by-2 sat at its balanced point at ss_hot. Its pairs ran at
+70 uA/um (gm/ID about 5) and the tap clocks are close to sine waves, so the
+loop gain in a clock phase stayed below one. The pairs were widened to gm/ID
+11, the clock switches sized to pass the whole tail, and a 54 fF cap placed
+on each tail node.
+
+7. Dead tank counted as a good code
+===================================
+
+With a dead tank both taps rest at one level and both CML clocks sit equal.
+With a 2:1 hold-to-sense clock pair the latch ring free-ran at an input
+equivalent of 2.38 GHz at tt, inside any count window. At 4:1 it runs at
+1.0 GHz at tt and 1.5 GHz at ff_cold and stays static at the ss corners.
+
+8. Converter slow at ss_cold
+============================
+
+The cml2cmos output stayed above its inverter's trip near 3 GHz at ss_cold.
+The first inverter was skewed (0.3 um NMOS, 1.2 um PMOS). The chain now
+divides at 2.75 GHz at every corner but still fails at 3.0 GHz at ss_cold.
+
+9. Peak detector reading zero
+=============================
+
+The first detector had DC-coupled NMOS followers. The tank common mode sits
+near 0.45 V, one NMOS Vgs, so the followers and their replica were cut off
+and the reading was 1 to 4 mV for a 0.26 to 0.32 V peak. The follower gates
+are now AC-coupled and biased at 2/3 vdd. The followers conduct only near
+each peak, at about eight times their average current, so they are eight
+times wider than the replica to match its Vgs.
+
+10. Wrong-mode start not forced
+===============================
+
+The mode bench first injected 1 mA in quadrature, Q leading. The I-leading
+mode grew through the injection, and I already led by 84 to 86 deg at 12 ns,
+so the run tested nothing. The injection is now 4 mA, twice the tail
+current, and the bench gives no figure unless Q leads at 12 ns.
