@@ -2,21 +2,24 @@ POWQO irr: I/Q error at the LO outputs, one mismatch sample
 * ---------------------------------------------------------------------------
 * irr.sp  LO waveforms for the image-rejection post script
 * ---------------------------------------------------------------------------
-* Code 3 at vtune 0.55 V, started from en with tank noise sized from .noise.
-* The oscillator reaches 90 % amplitude by about 30 ns, so 45 to 60 ns
-* (about 36 periods) is taken as settled.
-* irr_post.py reads the settled LO outputs written to irr_lo.dat.
+* Code 3 at vtune 0.55 V. At ss_hot the start from noise takes 60 to
+* 110 ns, so each sample is instead started by 4 mA injected in quadrature,
+* I leading, for the first 8 ns. The window from 35 to 50 ns (about 36
+* periods) lies 27 ns after the injection ends. A sample whose I-leading mode
+* is unstable turns over within that time and reads far below zero. The
+* wrong-mode start itself is the mode bench's. irr_post.py reads the LO
+* outputs written to irr_lo.dat.
 
 .include ../spice/qvco_rf.spice
 
-.param en0=0 sig=1u
+.param finj=2.44e9
 
 * ---------------------------------------------------------------------------
 * supplies and inputs
 * ---------------------------------------------------------------------------
 Vdd     vdd     0   {vdd}
 Iref    iref    0   50u
-Ven     en_s    0   pulse({en0} {vdd} 1n 100p 100p 1 2)
+Ven     en_s    0   pulse(0 {vdd} 0.5n 100p 100p 1 2)
 Ren     en_s    en  500
 Vtest   test_s  0   0
 Rtest   test_s  test_en 500
@@ -45,30 +48,16 @@ Xldq    tqp     tqn   ldqp  ldqn  0  vdd  0   cml_div2
 Cdet    det_out 0   2p
 Cref    det_ref 0   2p
 
-* start-up noise across each tank
-Inzi    xdut.ip  xdut.in  dc 0 trrandom(2 50p 0 {sig} 0)
-Inzq    xdut.qp  xdut.qn  dc 0 trrandom(2 50p 0 {sig} 0)
-Iac     xdut.ip  xdut.in  dc 0 ac 1
+* start-up injection, I leading Q by 90 deg
+Bstart_i  xdut.ip xdut.in  i = 4m*cos(2*pi*finj*time)*(time < 8n)
+Bstart_q  xdut.qp xdut.qn  i = 4m*sin(2*pi*finj*time)*(time < 8n)
 
 .control
 set num_threads=1
 
-* noise at the running bias point
-let vsup = @vdd[dc]
-alterparam en0=$&vsup
-alterparam sig=0
-reset
-noise v(xdut.ip, xdut.in) Iac lin 3 2.3e9 2.6e9
-setplot noise1
-let sigma = mean(inoise_spectrum)/sqrt(2*50e-12)
-set sigval = "$&sigma"
-alterparam en0=0
-alterparam sig=$sigval
-reset
-
 * settled window only
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
-tran 10p 60n 45n
+tran 10p 50n 35n
 linearize v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 set wr_singlescale
 set wr_vecnames

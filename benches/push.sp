@@ -10,22 +10,23 @@ POWQO push: supply pushing at 2.44 GHz
 
 .include ../spice/qvco_rf.spice
 
-.param vtv=0.2 up=1 hold=30n mode=0 dv1=0 dv2=0 sb0=0 sb1=0 sb2=0
+.param vtv=0.2 up=1 hold=30n t0=100n mode=0 dv1=0 dv2=0 sb0=0 sb1=0 sb2=0
 
 * ---------------------------------------------------------------------------
 * supplies and inputs
 * ---------------------------------------------------------------------------
-* mode 0 steps the code every hold at a fixed vtune. mode 1 holds the code
-* sb2 sb1 sb0 and steps the supply at 50 ns and 90 ns.
-Vdd     vdd     0   pwl(0 {vdd} 50n {vdd} 52n {vdd+mode*dv1} 90n {vdd+mode*dv1} 92n {vdd+mode*dv2})
+* mode 0 steps the code every hold at a fixed vtune, after a first hold
+* stretched by t0 for start-up. mode 1 holds the code sb2 sb1 sb0 and steps
+* the supply at 90 ns and 130 ns.
+Vdd     vdd     0   pwl(0 {vdd} 90n {vdd} 92n {vdd+mode*dv1} 130n {vdd+mode*dv1} 132n {vdd+mode*dv2})
 Iref    iref    0   50u
 Ven     en_s    0   pulse(0 {vdd} 1n 100p 100p 1 2)
 Ren     en_s    en  500
 Vtest   test_s  0   0
 Rtest   test_s  test_en 500
-Vb0     b0_l    0   pulse({(1-up)*vdd} {up*vdd} {hold} 100p 100p {hold-100p} {2*hold})
-Vb1     b1_l    0   pulse({(1-up)*vdd} {up*vdd} {2*hold} 100p 100p {2*hold-100p} {4*hold})
-Vb2     b2_l    0   pulse({(1-up)*vdd} {up*vdd} {4*hold} 100p 100p {4*hold-100p} {8*hold})
+Vb0     b0_l    0   pulse({(1-up)*vdd} {up*vdd} {t0+hold} 100p 100p {hold-100p} {2*hold})
+Vb1     b1_l    0   pulse({(1-up)*vdd} {up*vdd} {t0+2*hold} 100p 100p {2*hold-100p} {4*hold})
+Vb2     b2_l    0   pulse({(1-up)*vdd} {up*vdd} {t0+4*hold} 100p 100p {4*hold-100p} {8*hold})
 Vs0     b0_s    b0_l  {sb0*vdd}
 Vs1     b1_s    b1_l  {sb1*vdd}
 Vs2     b2_s    b2_l  {sb2*vdd}
@@ -55,18 +56,18 @@ Ikick   xdut.ip xdut.in pulse(0 100u 2n 50p 50p 300p 1)
 
 .control
 set num_threads=1
-* ladders at both vtune ends, 30 ns a code
+* ladders at both vtune ends, 30 ns a code after start-up
 alterparam mode=0
 alterparam vtv=0.2
 alterparam up=1
 reset
 save v(xdut.ip) v(xdut.in) v(vdd)
-tran 10p 240n
+tran 10p 340n
 alterparam vtv=0.9
 alterparam up=0
 reset
 save v(xdut.ip) v(xdut.in) v(vdd)
-tran 10p 240n
+tran 10p 340n
 
 foreach run 1 2
   setplot tran$run
@@ -74,7 +75,7 @@ foreach run 1 2
   let freq = vector(8)*0
   let k = 0
   while k < 8
-    let tend = (k + 1)*30e-9
+    let tend = 100e-9 + (k + 1)*30e-9
     let from1 = tend - 15e-9
     let w1 = -1
     let n1 = -1
@@ -152,7 +153,7 @@ foreach code $codes
   alterparam sb2=$bit2
   reset
   save v(xdut.ip) v(xdut.in) v(vdd)
-  tran 10p 130n
+  tran 10p 170n
   let vtank = v(xdut.ip) - v(xdut.in)
   let a1 = -1
   let a2 = -1
@@ -160,16 +161,16 @@ foreach code $codes
   let c2 = -1
   let e1 = -1
   let e2 = -1
-  meas tran a1 when vtank=0 rise=1 from=30n
-  meas tran a2 when vtank=0 rise=41 from=30n
-  meas tran c1 when vtank=0 rise=1 from=70n
-  meas tran c2 when vtank=0 rise=41 from=70n
-  meas tran e1 when vtank=0 rise=1 from=110n
-  meas tran e2 when vtank=0 rise=41 from=110n
-  meas tran s0 avg v(vdd) from=30n to=50n
-  meas tran s1 avg v(vdd) from=70n to=90n
-  meas tran s2 avg v(vdd) from=110n to=130n
-  if (a1 > 0) & (a2 > a1) & (a2 < 50n) & (c1 > 0) & (c2 > c1) & (c2 < 90n) & (e1 > 0) & (e2 > e1)
+  meas tran a1 when vtank=0 rise=1 from=70n
+  meas tran a2 when vtank=0 rise=41 from=70n
+  meas tran c1 when vtank=0 rise=1 from=110n
+  meas tran c2 when vtank=0 rise=41 from=110n
+  meas tran e1 when vtank=0 rise=1 from=150n
+  meas tran e2 when vtank=0 rise=41 from=150n
+  meas tran s0 avg v(vdd) from=70n to=90n
+  meas tran s1 avg v(vdd) from=110n to=130n
+  meas tran s2 avg v(vdd) from=150n to=170n
+  if (a1 > 0) & (a2 > a1) & (a2 < 90n) & (c1 > 0) & (c2 > c1) & (c2 < 130n) & (e1 > 0) & (e2 > e1)
     let f0 = 40/(a2 - a1)
     let fup = 40/(c2 - c1)
     let fdown = 40/(e2 - e1)

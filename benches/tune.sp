@@ -2,13 +2,13 @@ POWQO tune: band edges and code overlap
 * ---------------------------------------------------------------------------
 * tune.sp  frequency of every bank code at both vtune ends
 * ---------------------------------------------------------------------------
-* The whole macro runs in normal mode (test_en low). The code steps every
-* 60 ns while the oscillator runs, and a point counts only once its last two
+* The RF section runs in normal mode (test_en low). The code steps every
+* 70 ns while the oscillator runs, and a point counts only once its last two
 * 20 ns windows agree within 0.05 %.
 
 .include ../spice/qvco_rf.spice
 
-.param vtv=0.2 up=1 hold=60n
+.param vtv=0.2 up=1 hold=70n t0=100n
 
 * ---------------------------------------------------------------------------
 * supplies and inputs
@@ -20,10 +20,11 @@ Ren     en_s    en  500
 Vtest   test_s  0   0
 Rtest   test_s  test_en 500
 
-* code counts 0 to 7 (up=1) or 7 to 0 (up=0), one step a hold
-Vb0     b0_s    0   pulse({(1-up)*vdd} {up*vdd} {hold} 100p 100p {hold-100p} {2*hold})
-Vb1     b1_s    0   pulse({(1-up)*vdd} {up*vdd} {2*hold} 100p 100p {2*hold-100p} {4*hold})
-Vb2     b2_s    0   pulse({(1-up)*vdd} {up*vdd} {4*hold} 100p 100p {4*hold-100p} {8*hold})
+* code counts 0 to 7 (up=1) or 7 to 0 (up=0), one step a hold after a
+* first hold stretched by t0, because start-up takes up to 115 ns at ss_hot
+Vb0     b0_s    0   pulse({(1-up)*vdd} {up*vdd} {t0+hold} 100p 100p {hold-100p} {2*hold})
+Vb1     b1_s    0   pulse({(1-up)*vdd} {up*vdd} {t0+2*hold} 100p 100p {2*hold-100p} {4*hold})
+Vb2     b2_s    0   pulse({(1-up)*vdd} {up*vdd} {t0+4*hold} 100p 100p {4*hold-100p} {8*hold})
 Rb0     b0_s    b0  500
 Rb1     b1_s    b1  500
 Rb2     b2_s    b2  500
@@ -57,12 +58,12 @@ alterparam vtv=0.2
 alterparam up=1
 reset
 save v(xdut.ip) v(xdut.in)
-tran 10p 480n
+tran 10p 660n
 alterparam vtv=0.9
 alterparam up=0
 reset
 save v(xdut.ip) v(xdut.in)
-tran 10p 480n
+tran 10p 660n
 
 * frequency at the end of each hold, from two 20 ns windows
 foreach run 1 2
@@ -71,7 +72,7 @@ foreach run 1 2
   let freq = vector(8)*0
   let k = 0
   while k < 8
-    let tend = (k + 1)*60e-9
+    let tend = 100e-9 + (k + 1)*70e-9
     let from1 = tend - 40e-9
     let from2 = tend - 20e-9
     let w1 = -1
