@@ -94,8 +94,9 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        Q-leading mode goes unseen.
      - critical
      - mode forces a Q-leading start and steps the bank while running. Starts
-       from en are seeded with trrandom noise sized from .noise. The irr post
-       script reports a signed phase.
+       from en in top are seeded with trrandom noise sized from .noise. irr
+       starts each sample I-leading by injection and reads a signed phase, so
+       a sample whose I-leading mode is unstable reads far below zero.
      - quadrature_order (mode), swapped-pair test of irr_post.py
    * - R10
      - With a dead tank the taps rest at their trip points and the CML

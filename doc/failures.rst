@@ -87,3 +87,23 @@ The mode bench first injected 1 mA in quadrature, Q leading. The I-leading
 mode grew through the injection, and I already led by 84 to 86 deg at 12 ns,
 so the run tested nothing. The injection is now 4 mA, twice the tail
 current, and the bench gives no figure unless Q leads at 12 ns.
+
+11. Benches reading during start-up at ss_hot
+=============================================
+
+At ss_hot the oscillator needs 42 ns (code 0) to 112 ns (code 7) to reach
+90 % amplitude. The first tune and push holds (60 ns and 30 ns) and the irr
+window (45 to 60 ns after a noise start) fell inside the start-up, so those
+points gave no frequency or a 7-period record. The first hold of tune and
+push is now 100 ns longer, and irr starts each sample by injection.
+
+12. Slow start at ss_hot, code 7 (open)
+=======================================
+
+At ss_hot, code 7 and vtune 0.9 V the differential tank amplitude is only
+0.53 V peak to peak and the start takes 112 ns against the 100 ns limit. The
+likely cause, not yet simulated on its own, is a start-up gain well below
+the planned 2, because bank switch and varactor loss rise at 105 C while the
+pairs lose transconductance. More tail current or wider pairs, with bank
+switches sized for a Q above 20 at ss_hot, are left to the corner work, and
+startup_time stays in signoff/pending.
