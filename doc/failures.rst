@@ -107,3 +107,14 @@ the planned 2, because bank switch and varactor loss rise at 105 C while the
 pairs lose transconductance. More tail current or wider pairs, with bank
 switches sized for a Q above 20 at ss_hot, are left to the corner work, and
 startup_time stays in signoff/pending.
+
+13. Divider stops at the top of code 0, ss_cold (open)
+======================================================
+
+In the top bench at ss_cold, code 0 and vtune 0.2 V, div_out does not toggle
+eight times in the window, while the same chain divides at 2.58 GHz in the
+div bench at every corner, and divided a 0.25 V sine at 2.75 GHz there. The
+tank runs at 2.69 GHz at that point, so the cause lies in the taps' drive
+under the real tank waveform and is not found yet. The sequencer will step
+code 0 at this corner, so it must be found before the self-test is built.
+No row holds it yet.
