@@ -42,8 +42,8 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        Start-up gain falls to about 1 and pushing grows.
      - critical
      - PMOS pair and coupling gates are AC-coupled through cap_cmim and
-       biased from vpg, a replica that keeps the tail node about 0.27 V below
-       vdd. The NMOS pair stays DC-coupled.
+       biased from vpg, a replica that keeps 0.23 to 0.30 V across the tail over
+       the four corners (top). The NMOS pair stays DC-coupled.
      - top prints the tail source-drain voltage, startup_time and pushing at
        every corner
    * - R3
