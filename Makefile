@@ -6,24 +6,42 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all tables plots sim bench unit signoff test clean
+.PHONY: all tables plots doc-plots sim bench crossed unit signoff test clean
 
 all: tables plots
 
 # sizing tables and their plot
+# The test build plots into build/, so that it never rewrites a tracked file.
 tables:
 	$(PYTHON) tools/sizing_tables.py
 
 plots: tables
-	$(PYTHON) tools/plot_gmid.py
+	$(PYTHON) tools/plot_gmid.py --out build/plots/gmid.png
+
+doc-plots: tables
+	$(PYTHON) tools/plot_gmid.py --out doc/plots/gmid.png
 
 # whole circuit at typical through the top bench
+# The per-code lines come from the run log, the rows from the table.
 sim:
-	signoff sim signoff/powqo.toml top --corner $(CORNER)
+	@mkdir -p build
+	@signoff sim signoff/powqo.toml top --corner $(CORNER) --out build/sim > build/sim.log 2>&1 \
+	    || { cat build/sim.log; exit 1; }
+	@grep -h '^code ' build/sim/spec/top/$(CORNER)/run.log
+	@echo
+	@cat build/sim/spec/table.md
 
 # one bench at one corner, e.g. make bench BENCH=tune CORNER=ss_hot
 bench:
 	signoff sim signoff/powqo.toml $(BENCH) --corner $(CORNER)
+
+# crossed corners, outside CI
+CROSSED := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
+CROSSED_BENCHES := top tune loops div det
+
+crossed:
+	signoff sim studies/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
+	    --samples 0 -j 8 --out build/crossed
 
 # unit tests; pytest's exit code 5 means no test was collected
 unit:
