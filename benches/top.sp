@@ -58,6 +58,8 @@ set settle_worst = 0
 set swing_worst = 1000
 set lead_worst = 90
 set power_code0 = 0
+set vsd20_worst = 10
+set tail_found = 0
 
 foreach code 0 7
   if $code = 0
@@ -189,10 +191,23 @@ foreach code 0 7
     echo "code $code: oscillation $&fosc GHz, divider ratio $&ratio"
   end
 
-  * tail source-drain voltage
+  * tail source-drain voltage, settled and 20 ns after en
   meas tran vti avg v(xdut.xrf.xcore.xi.t) from=115n to=135n
   let vsd_tail = vsup - vti
   echo "code $code: I tail Vsd $&vsd_tail V"
+  let vt20 = -1
+  let t20a = ten + 19.5n
+  let t20b = ten + 20.5n
+  meas tran vt20 avg v(xdut.xrf.xcore.xi.t) from=$&t20a to=$&t20b
+  if (ten > 0) & (vt20 > 0)
+    let vsd20 = vsup - vt20
+    echo "code $code: I tail Vsd $&vsd20 V at 20 ns"
+    if $&vsd20 < $vsd20_worst
+      set vsd20_worst = "$&vsd20"
+    end
+    let count = $tail_found + 1
+    set tail_found = "$&count"
+  end
 
   * power with test mode on
   let idd = 0
@@ -209,6 +224,9 @@ if $found = 12
   echo "lo_settle_ns = $settle_worst"
   echo "lo_swing_pct = $swing_worst"
   echo "i_lead_100ns_deg = $lead_worst"
+end
+if $tail_found = 2
+  echo "tail_vsd_20ns_v = $vsd20_worst"
 end
 if $power_code0 > 0
   echo "power_mw = $power_code0"

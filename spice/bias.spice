@@ -47,13 +47,20 @@ Cw_vtail vtail vss 200f
 * ---------------------------------------------------------------------------
 * vpg sits one pair-device Vsg below vdd - Ihead * Rhead, so the tail node
 * keeps about 0.27 V over every corner and supply. The replica runs at the
-* pair's 10 uA/um. vpg is held at vss while off, so the replica pulls it up
-* hard at en instead of a small sink slewing it down.
-XRhead  vdd    vsrc   vss  rppd  w=1u  l=6.7u  b=0                   $ 1.8 kohm, 0.27 V at 150 uA
-XMpr    vpg    vpg    vsrc vdd   sg13_lv_pmos  w=7.5u  l=0.13u  ng=3  m=2   $ pair replica
-XMpk    vpg    nref   vss  vss   sg13_lv_nmos  w=5u    l=0.5u  m=3          $ 150 uA
-XMpoff  vpg    en_b   vss  vss   sg13_lv_nmos  w=1u    l=0.13u        $ held at vss while off
-XCvpg   vpg    vss    cap_cmim  w=12u  l=12u                          $ 0.2 pF, replica noise
+* pair's 10 uA/um. vpg is held at vss while off.
+* The replica and its sink stay off until the start window closes, so the
+* PMOS gate nodes float up with the tank common mode through their coupling
+* caps instead of being charged from vpg first and kicked above it. The
+* replica then only trims them to vpg. Rhead is bypassed because the gate
+* nodes load vpg with about 4.6 pF, which Rhead alone would settle in 8 ns.
+XMph    vhead  hold   vdd   vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=4        $ head switch, 10 mV drop
+XRhead  vhead  vsrc   vss   rppd  w=3u  l=6.7u  b=0                         $ 0.6 kohm, 0.27 V at 450 uA
+XCsrc   vsrc   vdd    cap_cmim  w=36u  l=36u                                $ 2 pF, 1.2 ns with Rhead
+XMpr    vpg    vpg    vsrc  vdd  sg13_lv_pmos  w=7.5u  l=0.13u  ng=3  m=6   $ pair replica, 450 uA
+XMpks   vpg    run    vks   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4       $ sink switch, 15 mV drop
+XMpk    vks    nref   vss   vss  sg13_lv_nmos  w=5u    l=0.5u  m=9          $ 450 uA
+XMpoff  vpg    en_b   vss   vss  sg13_lv_nmos  w=1u    l=0.13u              $ held at vss while off
+XCvpg   vpg    vss    cap_cmim  w=12u  l=12u                                $ 0.2 pF, replica noise
 Cw_vpg  vpg    vss    50f
 
 * ---------------------------------------------------------------------------
@@ -72,5 +79,21 @@ XMd1    ndet   iref   nsw   vdd  sg13_lv_pmos  w=2u    l=0.5u  m=2   $ 20 uA
 XMdn    ndet   ndet   vss   vss  sg13_lv_nmos  w=1u    l=0.5u  m=2   $ diode of the detector sinks
 XMdoff  ndet   en_b   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u
 Cw_ndet ndet   vss    20f
+
+* ---------------------------------------------------------------------------
+* start window
+* ---------------------------------------------------------------------------
+* hold is high while en is low and for 11 to 15 ns after it rises, by which
+* time the tank common mode has risen. wx is discharged as soon as en falls,
+* so the window re-arms for the next start.
+XRwin   en     wx     vss   rppd  w=0.5u  l=56u  b=0                       $ 30 kohm
+XCwin   wx     vss    cap_cmim  w=18u  l=18u                                $ 0.5 pF, 15 ns with XRwin
+XMwrst  wx     en_b   vss   vss  sg13_lv_nmos  w=1u    l=0.13u
+XMw1p   wy     wx     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+XMw1n   wy     wx     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
+XMw2p   run    wy     vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u
+XMw2n   run    wy     vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XMw3p   hold   run    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u
+XMw3n   hold   run    vss   vss  sg13_lv_nmos  w=1u    l=0.13u
 
 .ends bias

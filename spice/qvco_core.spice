@@ -51,8 +51,8 @@ XMpb3  n  gpn  t  vdd  sg13_lv_pmos  w=15u  l=0.13u  ng=6
 XMpb4  n  gpn  t  vdd  sg13_lv_pmos  w=15u  l=0.13u  ng=6
 XCpp   n    gpp  cap_cmim  w=17u  l=17u                   $ 0.43 pF, 4x the gate
 XCpn   p    gpn  cap_cmim  w=17u  l=17u
-XRpp   gpp  vpg  vss  rppd  w=0.5u  l=30u  b=0              $ 16 kohm, 8 ns with the gate
-XRpn   gpn  vpg  vss  rppd  w=0.5u  l=30u  b=0
+XRpp   gpp  vpg  vss  rppd  w=0.5u  l=7.5u  b=0             $ 4 kohm, 2 ns with the coupling cap and gate
+XRpn   gpn  vpg  vss  rppd  w=0.5u  l=7.5u  b=0
 
 * ---------------------------------------------------------------------------
 * NMOS main pair, DC-coupled, sets the tank common mode
@@ -94,16 +94,16 @@ XCcp   cp    xcp   cap_cmim  w=14u  l=14u                     $ 0.3 pF, 4x the g
 XCcn   cn    xcn   cap_cmim  w=14u  l=14u
 XRcpp  xcp   gcpp  vss  rppd  w=1u  l=5.5u  b=0              $ 1.5 kohm into about 65 fF
 XRcpn  xcn   gcpn  vss  rppd  w=1u  l=5.5u  b=0
-XRbcp  gcpp  vpg   vss  rppd  w=0.5u  l=30u  b=0              $ 16 kohm bias
-XRbcn  gcpn  vpg   vss  rppd  w=0.5u  l=30u  b=0
+XRbcp  gcpp  vpg   vss  rppd  w=0.5u  l=7.5u  b=0             $ 4 kohm bias, as the pair
+XRbcn  gcpn  vpg   vss  rppd  w=0.5u  l=7.5u  b=0
 
 * ---------------------------------------------------------------------------
 * varactors, AC-coupled, gates held at vss
 * ---------------------------------------------------------------------------
 XCvp   p    gvp  cap_cmim  w=28u  l=28u                       $ 1.2 pF, sets the tuning span
 XCvn   n    gvn  cap_cmim  w=28u  l=28u
-XRvp   gvp  vss  vss  rppd  w=0.5u  l=15u  b=0                $ 8 kohm, 16 ns, below 10 kohm for noise
-XRvn   gvn  vss  vss  rppd  w=0.5u  l=15u  b=0
+XRvp   gvp  vss  vss  rppd  w=1u  l=3.75u  b=0                 $ 1 kohm, 3 ns with the varactor, below 10 kohm for noise
+XRvn   gvn  vss  vss  rppd  w=1u  l=3.75u  b=0
 XMvp1  vtune  gvp  vtune  vtune  sg13_lv_pmos  w=40u  l=0.5u  ng=40   $ 4 units, 0.3 to 1 pF
 XMvp2  vtune  gvp  vtune  vtune  sg13_lv_pmos  w=40u  l=0.5u  ng=40
 XMvp3  vtune  gvp  vtune  vtune  sg13_lv_pmos  w=40u  l=0.5u  ng=40
