@@ -26,20 +26,22 @@ XMr     iref  iref  vdd  vdd  sg13_lv_pmos  w=2u  l=0.5u  m=5   $ Vsg about 0.62
 * ---------------------------------------------------------------------------
 * NMOS reference, 40 uA
 * ---------------------------------------------------------------------------
-XMs1    nsw   en_b  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u   $ en switch, 0.1 V drop
+* The en switch is in the sources of XMp1 and XMd1, so its drop comes
+* straight off their Vsg. It is sized for a few mV.
+XMs1    nsw   en_b  vdd   vdd  sg13_lv_pmos  w=40u   l=0.13u  ng=8  $ en switch, 5 mV drop
 XMp1    nref  iref  nsw   vdd  sg13_lv_pmos  w=2u    l=0.5u  m=4   $ 40 uA
 XMn1    nref  nref  vss   vss  sg13_lv_nmos  w=1u    l=0.5u  m=4   $ 10 uA a unit
 XMn1off nref  en_b  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u   $ off clamp
 
 * ---------------------------------------------------------------------------
-* tail gate line, 224 uA diode
+* tail gate line, 196 uA diode
 * ---------------------------------------------------------------------------
 * The diode takes 1/8 of a tail so that the line, about 3 pF of tail gates,
 * is pulled from vdd to its bias within 20 ns of en.
 XMtd    vtail  vtail  vdd  vdd  sg13_lv_pmos  w=17.5u  l=0.5u  ng=5  m=2   $ 1/8 of one tail
 XMtoff  vtail  en     vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u        $ line held at vdd when off
 XMten   vtx    en     vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=4  $ en switch, 20 mV drop
-XMtk    vtail  nref   vtx  vss  sg13_lv_nmos  w=5.6u   l=0.5u  m=4    $ 224 uA
+XMtk    vtail  nref   vtx  vss  sg13_lv_nmos  w=4.9u   l=0.5u  m=4    $ 196 uA, 1.57 mA a tail
 Cw_vtail vtail vss 200f
 
 * ---------------------------------------------------------------------------
@@ -54,11 +56,11 @@ Cw_vtail vtail vss 200f
 * replica then only trims them to vpg. Rhead is bypassed because the gate
 * nodes load vpg with about 4.6 pF, which Rhead alone would settle in 8 ns.
 XMph    vhead  hold   vdd   vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=4        $ head switch, 10 mV drop
-XRhead  vhead  vsrc   vss   rppd  w=3u  l=6.7u  b=0                         $ 0.6 kohm, 0.27 V at 450 uA
-XCsrc   vsrc   vdd    cap_cmim  w=36u  l=36u                                $ 2 pF, 1.2 ns with Rhead
-XMpr    vpg    vpg    vsrc  vdd  sg13_lv_pmos  w=7.5u  l=0.13u  ng=3  m=6   $ pair replica, 450 uA
+XRhead  vhead  vsrc   vss   rppd  w=2u  l=6.7u  b=0                         $ 0.9 kohm, 0.27 V at 300 uA
+XCsrc   vsrc   vdd    cap_cmim  w=36u  l=36u                                $ 2 pF, 1.8 ns with Rhead
+XMpr    vpg    vpg    vsrc  vdd  sg13_lv_pmos  w=7.5u  l=0.13u  ng=3  m=4   $ pair replica, 300 uA
 XMpks   vpg    run    vks   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4       $ sink switch, 15 mV drop
-XMpk    vks    nref   vss   vss  sg13_lv_nmos  w=5u    l=0.5u  m=9          $ 450 uA
+XMpk    vks    nref   vss   vss  sg13_lv_nmos  w=5u    l=0.5u  m=6          $ 300 uA
 XMpoff  vpg    en_b   vss   vss  sg13_lv_nmos  w=1u    l=0.13u              $ held at vss while off
 XCvpg   vpg    vss    cap_cmim  w=12u  l=12u                                $ 0.2 pF, replica noise
 Cw_vpg  vpg    vss    50f

@@ -31,7 +31,7 @@ Cw_vt   vtail vss 100f
 
 .subckt qvco_osc p n cp cn vtail vpg vtune b0 b1 b2 en_b vdd vss
 
-* tail, 1.8 mA at tt
+* tail, 1.6 mA at tt
 XMt1  t  vtail  vdd  vdd  sg13_lv_pmos  w=70u  l=0.5u  ng=14   $ 4 units, 6.4 uA/um, gm/ID 6.6 (gmid_pmos, L 0.5)
 XMt2  t  vtail  vdd  vdd  sg13_lv_pmos  w=70u  l=0.5u  ng=14
 XMt3  t  vtail  vdd  vdd  sg13_lv_pmos  w=70u  l=0.5u  ng=14
