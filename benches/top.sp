@@ -60,6 +60,8 @@ set lead_worst = 90
 set power_code0 = 0
 set vsd20_worst = 10
 set tail_found = 0
+set ratio_worst = 16
+set div_found = 0
 
 foreach code 0 7
   if $code = 0
@@ -88,56 +90,99 @@ foreach code 0 7
   reset
 
   save v(xdut.xrf.ip) v(xdut.xrf.in) v(xdut.xrf.qp) v(xdut.xrf.qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(div_out) v(en) i(Vdd) v(xdut.xrf.xcore.xi.t)
-  tran 10p 135n
+  tran 10p 112n
   let vsup = $vs
   let vtank = v(xdut.xrf.ip) - v(xdut.xrf.in)
   let vloi = v(lo_ip) - v(lo_in)
   let vloq = v(lo_qp) - v(lo_qn)
 
-  * final amplitude and start-up
+  * final amplitude, steady across two 10 ns windows, and start-up
   let ten = -1
   let afin = -1
+  let aearly = -1
   let t90 = -1
   meas tran ten when v(en)=$&vsup/2 rise=1
-  meas tran afin pp vtank from=115n to=135n
+  meas tran aearly pp vtank from=92n to=102n
+  meas tran afin pp vtank from=102n to=112n
   let thr = 0.45*afin
   meas tran t90 when vtank=$&thr rise=1
-  if (ten > 0) & (afin > 0) & (t90 > ten)
+  if (ten > 0) & (afin > 0) & (aearly > 0) & (t90 > ten)
+    let drift = 100*abs(afin - aearly)/afin
     let t90ns = (t90 - ten)*1e9
-    echo "code $code: amplitude $&afin Vpp differential, t90 $&t90ns ns"
-    if $&t90ns > $t90_worst
-      set t90_worst = "$&t90ns"
+    echo "code $code: amplitude $&afin Vpp differential, moved $&drift % over 10 ns, t90 $&t90ns ns"
+    if drift < 1
+      if $&t90ns > $t90_worst
+        set t90_worst = "$&t90ns"
+      end
+      let count = $found + 1
+      set found = "$&count"
     end
-    let count = $found + 1
-    set found = "$&count"
   end
 
-  * LO settling and swing
+  * LO settling
   let hi = 0.95*vsup
   let lo = 0.05*vsup
   let half = 0.5*vsup
   foreach out lo_ip lo_in lo_qp lo_qn
     let th = -1
     let tl = -1
-    let sw = -1
     meas tran th when v($out)=$&hi rise=1
     meas tran tl when v($out)=$&lo fall=1
-    meas tran sw pp v($out) from=115n to=135n
-    if (th > 0) & (tl > 0) & (sw > 0)
+    if (th > 0) & (tl > 0)
       let ts = (th - ten)*1e9
       if tl > th
         let ts = (tl - ten)*1e9
       end
-      let swp = 100*sw/vsup
-      echo "code $code: $out settles in $&ts ns, swing $&swp %"
+      echo "code $code: $out settles in $&ts ns"
       if $&ts > $settle_worst
         set settle_worst = "$&ts"
       end
-      if $&swp < $swing_worst
-        set swing_worst = "$&swp"
+      let count = $found + 1
+      set found = "$&count"
+    end
+  end
+
+  * smallest swing of any LO output in any single tank cycle of the window
+  * The cycle count comes from a period measured over ten cycles, so that no
+  * crossing searched for lies beyond the end of the run.
+  let c0 = -1
+  let c10 = -1
+  meas tran c0 when vtank=0 rise=1 from=92n
+  meas tran c10 when vtank=0 rise=11 from=92n
+  if (c0 > 0) & (c10 > c0)
+    let period = (c10 - c0)/10
+    let cycles = floor((112n - c0)/period) - 1
+    let lo_min = 1000
+    let k = 1
+    while k <= cycles
+      let kb = k + 1
+      let ca = -1
+      let cb = -1
+      meas tran ca when vtank=0 rise=$&k from=92n
+      meas tran cb when vtank=0 rise=$&kb from=92n
+      foreach out lo_ip lo_in lo_qp lo_qn
+        let vhigh = -1
+        let vlow = -1
+        meas tran vhigh max v($out) from=$&ca to=$&cb
+        meas tran vlow min v($out) from=$&ca to=$&cb
+        if (cb > ca) & (vhigh > vlow)
+          let swing = 100*(vhigh - vlow)/vsup
+          if swing < lo_min
+            let lo_min = swing
+          end
+        else
+          let lo_min = 0
+        end
+      end
+      let k = k + 1
+    end
+    echo "code $code: smallest LO swing $&lo_min % over $&cycles cycles"
+    if cycles >= 20
+      if $&lo_min < $swing_worst
+        set swing_worst = "$&lo_min"
       end
       let count = $found + 1
-    set found = "$&count"
+      set found = "$&count"
     end
   end
 
@@ -176,23 +221,29 @@ foreach code 0 7
     set found = "$&count"
   end
 
-  * divider ratio over 8 output periods
+  * divider ratio, 4 output periods against the 64 tank cycles they span
   let d1 = -1
-  let d9 = -1
+  let d5 = -1
   let f1 = -1
   let f2 = -1
-  meas tran d1 when v(div_out)=$&half rise=1 from=55n
-  meas tran d9 when v(div_out)=$&half rise=9 from=55n
+  meas tran d1 when v(div_out)=$&half rise=1 from=70n
+  meas tran d5 when v(div_out)=$&half rise=5 from=70n
   meas tran f1 when vtank=0 rise=1 from=$&d1
-  meas tran f2 when vtank=0 rise=101 from=$&d1
-  if (d1 > 0) & (d9 > d1) & (f2 > f1)
-    let ratio = (d9 - d1)/8/((f2 - f1)/100)
-    let fosc = 100/(f2 - f1)/1e9
+  meas tran f2 when vtank=0 rise=65 from=$&d1
+  if (d1 > 0) & (d5 > d1) & (f2 > f1)
+    let ratio = (d5 - d1)/4/((f2 - f1)/64)
+    let fosc = 64/(f2 - f1)/1e9
     echo "code $code: oscillation $&fosc GHz, divider ratio $&ratio"
+    set ratio$code = "$&ratio"
+    if abs($&ratio - 16) > abs($ratio_worst - 16)
+      set ratio_worst = "$&ratio"
+    end
+    let count = $div_found + 1
+    set div_found = "$&count"
   end
 
   * tail source-drain voltage, settled and 20 ns after en
-  meas tran vti avg v(xdut.xrf.xcore.xi.t) from=115n to=135n
+  meas tran vti avg v(xdut.xrf.xcore.xi.t) from=92n to=112n
   let vsd_tail = vsup - vti
   echo "code $code: I tail Vsd $&vsd_tail V"
   let vt20 = -1
@@ -211,7 +262,7 @@ foreach code 0 7
 
   * power with test mode on
   let idd = 0
-  meas tran idd avg i(Vdd) from=115n to=135n
+  meas tran idd avg i(Vdd) from=92n to=112n
   if $code = 0
     let pw = -idd*vsup*1e3
     set power_code0 = "$&pw"
@@ -219,7 +270,7 @@ foreach code 0 7
   destroy all
 end
 
-if $found = 12
+if $found = 14
   echo "t90_ns = $t90_worst"
   echo "lo_settle_ns = $settle_worst"
   echo "lo_swing_pct = $swing_worst"
@@ -227,6 +278,11 @@ if $found = 12
 end
 if $tail_found = 2
   echo "tail_vsd_20ns_v = $vsd20_worst"
+end
+if $div_found = 2
+  echo "div_ratio_code0 = $ratio0"
+  echo "div_ratio_code7 = $ratio7"
+  echo "div_ratio_worst = $ratio_worst"
 end
 if $power_code0 > 0
   echo "power_mw = $power_code0"
