@@ -2,18 +2,19 @@ POWQO det: peak detector against the tank amplitude
 * ---------------------------------------------------------------------------
 * det.sp  detector reading at three tank amplitudes
 * ---------------------------------------------------------------------------
-* The amplitude is moved by the reference current (35, 50 and 65 uA). The
-* reading det_out - det_ref is compared with the single-ended peak of ip.
+* The amplitude is moved by stepping the reference current through 35, 50
+* and 65 uA in one run, rising so that the held peak only has to charge. The
+* reading det_out - det_ref is compared with the single-ended peak of ip,
+* once two 10 ns windows of the reading agree within 2 mV.
 
 .include ../spice/qvco_rf.spice
 
-.param iref_val=50u
 
 * ---------------------------------------------------------------------------
 * supplies and inputs
 * ---------------------------------------------------------------------------
 Vdd     vdd     0   {vdd}
-Iref    iref    0   {iref_val}
+Iref    iref    0   pwl(0 35u 70n 35u 70.1n 50u 120n 50u 120.1n 65u)
 Ven     en_s    0   pulse(0 {vdd} 1n 100p 100p 1 2)
 Ren     en_s    en  500
 Vtest   test_s  0   {vdd}
@@ -49,32 +50,34 @@ Ikick   xdut.ip xdut.in pulse(0 100u 2n 50p 50p 300p 1)
 set num_threads=1
 set found = 0
 set worst = 0
+save v(xdut.ip) v(det_out) v(det_ref)
+tran 10p 170n 40n
+let reading = v(det_out) - v(det_ref)
 
-foreach current 35u 50u 65u
-  alterparam iref_val=$current
-  reset
-  save v(xdut.ip) v(xdut.in) v(det_out) v(det_ref)
-  tran 10p 90n 60n
-
-  let amp = -1
+foreach tend 70n 120n 170n
+  let from1 = $tend - 20n
+  let from2 = $tend - 10n
   let vmax = -1
   let vmin = -1
-  let rd = -1
-  meas tran vmax max v(xdut.ip) from=70n to=90n
-  meas tran vmin min v(xdut.ip) from=70n to=90n
-  let reading = v(det_out) - v(det_ref)
-  meas tran rd avg reading from=70n to=90n
+  let rd1 = -1
+  let rd2 = -1
+  meas tran vmax max v(xdut.ip) from=$&from1 to=$tend
+  meas tran vmin min v(xdut.ip) from=$&from1 to=$tend
+  meas tran rd1 avg reading from=$&from1 to=$&from2
+  meas tran rd2 avg reading from=$&from2 to=$tend
   let amp = (vmax - vmin)/2
-  if (vmax > vmin) & (amp > 0.05)
-    let err = 100*(rd - amp)/amp
-    echo "iref $current: tank $&amp V peak, reading $&rd V, error $&err %"
+  let drift = abs(rd2 - rd1)
+  if (vmax > vmin) & (amp > 0.05) & (drift < 2m)
+    let err = 100*(rd2 - amp)/amp
+    echo "window to $tend: tank $&amp V peak, reading $&rd2 V, error $&err %"
     if abs($&err) > abs($worst)
       set worst = "$&err"
     end
     let count = $found + 1
     set found = "$&count"
+  else
+    echo "window to $tend: reading moved $&drift V, amplitude $&amp V"
   end
-  destroy all
 end
 
 if $found = 3

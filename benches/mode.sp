@@ -5,8 +5,8 @@ POWQO mode: forced Q-leading start and bank step while running
 * 4 mA injected across both tanks for the first 15 ns, twice the tail
 * current, forces Q to lead I. A run whose forced phase is not Q-leading at
 * 12 ns proves nothing and gives no figure.
-* The core must turn to I leading by 90 deg within 100 ns of en, and stay so
-* across a bank step at 105 ns.
+* The core must turn to I leading by 90 deg within 50 ns of en, and stay so
+* across a bank step at 55 ns.
 
 .include ../spice/qvco_rf.spice
 
@@ -21,9 +21,9 @@ Ven     en_s    0   pulse(0 {vdd} 1n 100p 100p 1 2)
 Ren     en_s    en  500
 Vtest   test_s  0   0
 Rtest   test_s  test_en 500
-Vb0     b0_s    0   pwl(0 {s0*vdd} 105n {s0*vdd} 105.1n {e0*vdd})
-Vb1     b1_s    0   pwl(0 {s1*vdd} 105n {s1*vdd} 105.1n {e1*vdd})
-Vb2     b2_s    0   pwl(0 {s2*vdd} 105n {s2*vdd} 105.1n {e2*vdd})
+Vb0     b0_s    0   pwl(0 {s0*vdd} 55n {s0*vdd} 55.1n {e0*vdd})
+Vb1     b1_s    0   pwl(0 {s1*vdd} 55n {s1*vdd} 55.1n {e1*vdd})
+Vb2     b2_s    0   pwl(0 {s2*vdd} 55n {s2*vdd} 55.1n {e2*vdd})
 Rb0     b0_s    b0  500
 Rb1     b1_s    b1  500
 Rb2     b2_s    b2  500
@@ -77,7 +77,7 @@ foreach step 0 7
   end
   reset
   save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en)
-  tran 10p 150n
+  tran 10p 85n
   let vloi = v(lo_ip) - v(lo_in)
   let vloq = v(lo_qp) - v(lo_qn)
 
@@ -85,11 +85,11 @@ foreach step 0 7
   let ten = -1
   meas tran ten when v(en)=$&vsup/2 rise=1
 
-  * forced phase at the injection's end, then at 100 ns and after the step
-  foreach at 12n 100n 140n
+  * forced phase at the injection's end, then at 50 ns and after the step
+  foreach at 12n 50n 80n
     let tck = $at
-    if $at = 100n
-      let tck = ten + 100n
+    if $at = 50n
+      let tck = ten + 50n
     end
     let ti = -1
     let tq = -1

@@ -2,13 +2,15 @@ POWQO tune: band edges and code overlap
 * ---------------------------------------------------------------------------
 * tune.sp  frequency of every bank code at both vtune ends
 * ---------------------------------------------------------------------------
-* The RF section runs in normal mode (test_en low). The code steps every
-* 70 ns while the oscillator runs, and a point counts only once its last two
-* 20 ns windows agree within 0.05 %.
+* One run from en: codes 0 to 7 at vtune 0.2 V, then vtune to 0.9 V and
+* codes 7 to 0. A point counts only once its last two 10 ns windows agree
+* within 0.05 %.
 
 .include ../spice/qvco_rf.spice
 
-.param vtv=0.2 up=1 hold=70n t0=100n
+.param hold=28n t0=40n tv=20n
+.param ts={t0 + 8*hold}
+.param tb={ts + tv}
 
 * ---------------------------------------------------------------------------
 * supplies and inputs
@@ -20,15 +22,28 @@ Ren     en_s    en  500
 Vtest   test_s  0   0
 Rtest   test_s  test_en 500
 
-* code counts 0 to 7 (up=1) or 7 to 0 (up=0), one step a hold after a
-* first hold stretched by t0, because start-up takes up to 115 ns at ss_hot
-Vb0     b0_s    0   pulse({(1-up)*vdd} {up*vdd} {t0+hold} 100p 100p {hold-100p} {2*hold})
-Vb1     b1_s    0   pulse({(1-up)*vdd} {up*vdd} {t0+2*hold} 100p 100p {2*hold-100p} {4*hold})
-Vb2     b2_s    0   pulse({(1-up)*vdd} {up*vdd} {t0+4*hold} 100p 100p {4*hold-100p} {8*hold})
+* code ladder 0 to 7, then 7 to 0 after the vtune step, 100 ps edges
+Vb0     b0_s    0   pwl(0 0
++ {t0+1*hold} 0 {t0+1*hold+100p} {vdd}  {t0+2*hold} {vdd} {t0+2*hold+100p} 0
++ {t0+3*hold} 0 {t0+3*hold+100p} {vdd}  {t0+4*hold} {vdd} {t0+4*hold+100p} 0
++ {t0+5*hold} 0 {t0+5*hold+100p} {vdd}  {t0+6*hold} {vdd} {t0+6*hold+100p} 0
++ {t0+7*hold} 0 {t0+7*hold+100p} {vdd}
++ {tb+1*hold} {vdd} {tb+1*hold+100p} 0  {tb+2*hold} 0 {tb+2*hold+100p} {vdd}
++ {tb+3*hold} {vdd} {tb+3*hold+100p} 0  {tb+4*hold} 0 {tb+4*hold+100p} {vdd}
++ {tb+5*hold} {vdd} {tb+5*hold+100p} 0  {tb+6*hold} 0 {tb+6*hold+100p} {vdd}
++ {tb+7*hold} {vdd} {tb+7*hold+100p} 0)
+Vb1     b1_s    0   pwl(0 0
++ {t0+2*hold} 0 {t0+2*hold+100p} {vdd}  {t0+4*hold} {vdd} {t0+4*hold+100p} 0
++ {t0+6*hold} 0 {t0+6*hold+100p} {vdd}
++ {tb+2*hold} {vdd} {tb+2*hold+100p} 0  {tb+4*hold} 0 {tb+4*hold+100p} {vdd}
++ {tb+6*hold} {vdd} {tb+6*hold+100p} 0)
+Vb2     b2_s    0   pwl(0 0
++ {t0+4*hold} 0 {t0+4*hold+100p} {vdd}
++ {tb+4*hold} {vdd} {tb+4*hold+100p} 0)
 Rb0     b0_s    b0  500
 Rb1     b1_s    b1  500
 Rb2     b2_s    b2  500
-Vtune   vt_s    0   {vtv}
+Vtune   vt_s    0   pwl(0 0.2 {ts} 0.2 {ts+100p} 0.9)
 Rtune   vt_s    vtune 1k
 
 * ---------------------------------------------------------------------------
@@ -52,61 +67,56 @@ Ikick   xdut.ip xdut.in pulse(0 100u 2n 50p 50p 300p 1)
 
 .control
 set num_threads=1
-
-* low end runs codes 0 to 7, high end 7 to 0
-alterparam vtv=0.2
-alterparam up=1
-reset
 save v(xdut.ip) v(xdut.in)
-tran 10p 660n
-alterparam vtv=0.9
-alterparam up=0
-reset
-save v(xdut.ip) v(xdut.in)
-tran 10p 660n
+tran 10p 509n
+let vtank = v(xdut.ip) - v(xdut.in)
 
-* frequency at the end of each hold, from two 20 ns windows
-foreach run 1 2
-  setplot tran$run
-  let vtank = v(xdut.ip) - v(xdut.in)
-  let freq = vector(8)*0
-  let k = 0
-  while k < 8
-    let tend = 100e-9 + (k + 1)*70e-9
-    let from1 = tend - 40e-9
-    let from2 = tend - 20e-9
-    let w1 = -1
-    let w2 = -1
-    let n1 = -1
-    let n2 = -1
-    meas tran w1 when vtank=0 rise=1 from=$&from1
-    meas tran n1 when vtank=0 rise=41 from=$&from1
-    meas tran w2 when vtank=0 rise=1 from=$&from2
-    meas tran n2 when vtank=0 rise=41 from=$&from2
-    if $run = 1
-      let code = k
-    else
-      let code = 7 - k
-    end
-    if (w1 > 0) & (n1 > w1) & (w2 > 0) & (n2 > w2) & (n2 < tend)
-      let fa = 40/(n1 - w1)/1e9
-      let fb = 40/(n2 - w2)/1e9
-      let drift = 100*abs(fb - fa)/fb
-      echo "run $run code $&code: $&fb GHz, windows differ by $&drift %"
-      if drift < 0.05
-        let freq[code] = fb
-      end
-    else
-      echo "run $run code $&code: no oscillation found"
-    end
-    let k = k + 1
+* frequency at the end of each hold from two 10 ns windows of 18 periods,
+* 18 being the most that fit after the first crossing at 2.0 GHz. The hold
+* times must match the .param line.
+let t0 = 40n
+let hold = 28n
+let tb = t0 + 8*hold + 20n
+let ftop = vector(8)*0
+let fbottom = vector(8)*0
+let k = 0
+while k < 16
+  if k < 8
+    let code = k
+    let tend = t0 + (k + 1)*hold
+  else
+    let code = 15 - k
+    let tend = tb + (k - 7)*hold
   end
+  let from1 = tend - 20n
+  let from2 = tend - 10n
+  let w1 = -1
+  let w2 = -1
+  let n1 = -1
+  let n2 = -1
+  meas tran w1 when vtank=0 rise=1 from=$&from1
+  meas tran n1 when vtank=0 rise=19 from=$&from1
+  meas tran w2 when vtank=0 rise=1 from=$&from2
+  meas tran n2 when vtank=0 rise=19 from=$&from2
+  if (w1 > 0) & (n1 > w1) & (n1 < from2) & (w2 > 0) & (n2 > w2) & (n2 < tend)
+    let fa = 18/(n1 - w1)/1e9
+    let fb = 18/(n2 - w2)/1e9
+    let drift = 100*abs(fb - fa)/fb
+    echo "point $&k code $&code: $&fb GHz, windows differ by $&drift %"
+    if drift < 0.05
+      if k < 8
+        let ftop[code] = fb
+      else
+        let fbottom[code] = fb
+      end
+    end
+  else
+    echo "point $&k code $&code: no oscillation found"
+  end
+  let k = k + 1
 end
 
 * band edges and overlap of adjacent codes
-setplot tran2
-let ftop = tran1.freq
-let fbottom = tran2.freq
 let settled = 0
 let k = 0
 while k < 8
