@@ -76,6 +76,9 @@ foreach run 0 1 2
   op
   let ib = -i(Vdd)
   set supply = "$&ib"
+  if $run = 0
+    print v(xdut.vtail) v(xdut.vpg) v(xdut.xcore.xi.t) v(xdut.xcore.xi.gpp) v(xdut.xcore.xi.gcpp) v(xdut.xcore.xi.gvp) v(xdut.ip)
+  end
   let f0 = -1
   let g0 = 0
   ac lin 801 1.6e9 3.2e9
