@@ -55,6 +55,9 @@ Cw_vtail vtail vss 200f
 * caps instead of being charged from vpg first and kicked above it. The
 * replica then only trims them to vpg. Rhead is bypassed because the gate
 * nodes load vpg with about 4.6 pF, which Rhead alone would settle in 8 ns.
+* The gate nodes land 0.2 to 0.35 V above vpg, and the sink alone slews
+* that off slowly where vpg is low (0.12 V at ss_cold). XCkick takes about
+* 0.4 pC off vpg as hold falls, which removes most of it.
 XMph    vhead  hold   vdd   vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=4        $ head switch, 10 mV drop
 XRhead  vhead  vsrc   vss   rppd  w=2u  l=6.7u  b=0                         $ 0.9 kohm, 0.27 V at 300 uA
 XCsrc   vsrc   vdd    cap_cmim  w=36u  l=36u                                $ 2 pF, 1.8 ns with Rhead
@@ -63,6 +66,7 @@ XMpks   vpg    run    vks   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4       $ sin
 XMpk    vks    nref   vss   vss  sg13_lv_nmos  w=5u    l=0.5u  m=6          $ 300 uA
 XMpoff  vpg    en_b   vss   vss  sg13_lv_nmos  w=1u    l=0.13u              $ held at vss while off
 XCvpg   vpg    vss    cap_cmim  w=12u  l=12u                                $ 0.2 pF, replica noise
+XCkick  hold   vpg    cap_cmim  w=15u  l=15u                                $ 0.35 pF, see below
 Cw_vpg  vpg    vss    50f
 
 * ---------------------------------------------------------------------------
