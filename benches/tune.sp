@@ -8,8 +8,8 @@ POWQO tune: band edges and code overlap
 
 .include ../spice/qvco_rf.spice
 
-.param hold=28n t0=40n tv=20n
-.param ts={t0 + 8*hold}
+.param hold=28n t0=40n tv=20n tc=12n
+.param ts={t0 + 8*hold + tc}
 .param tb={ts + tv}
 
 * ---------------------------------------------------------------------------
@@ -23,20 +23,22 @@ Vtest   test_s  0   0
 Rtest   test_s  test_en 500
 
 * code ladder 0 to 7, then 7 to 0 after the vtune step, 100 ps edges
+* The carry between codes 3 and 4 moves the amplitude most, and at ss_hot
+* it needs tc more to settle, so every later step is delayed by tc.
 Vb0     b0_s    0   pwl(0 0
 + {t0+1*hold} 0 {t0+1*hold+100p} {vdd}  {t0+2*hold} {vdd} {t0+2*hold+100p} 0
 + {t0+3*hold} 0 {t0+3*hold+100p} {vdd}  {t0+4*hold} {vdd} {t0+4*hold+100p} 0
-+ {t0+5*hold} 0 {t0+5*hold+100p} {vdd}  {t0+6*hold} {vdd} {t0+6*hold+100p} 0
-+ {t0+7*hold} 0 {t0+7*hold+100p} {vdd}
++ {t0+5*hold+tc} 0 {t0+5*hold+tc+100p} {vdd}  {t0+6*hold+tc} {vdd} {t0+6*hold+tc+100p} 0
++ {t0+7*hold+tc} 0 {t0+7*hold+tc+100p} {vdd}
 + {tb+1*hold} {vdd} {tb+1*hold+100p} 0  {tb+2*hold} 0 {tb+2*hold+100p} {vdd}
 + {tb+3*hold} {vdd} {tb+3*hold+100p} 0  {tb+4*hold} 0 {tb+4*hold+100p} {vdd}
-+ {tb+5*hold} {vdd} {tb+5*hold+100p} 0  {tb+6*hold} 0 {tb+6*hold+100p} {vdd}
-+ {tb+7*hold} {vdd} {tb+7*hold+100p} 0)
++ {tb+5*hold+tc} {vdd} {tb+5*hold+tc+100p} 0  {tb+6*hold+tc} 0 {tb+6*hold+tc+100p} {vdd}
++ {tb+7*hold+tc} {vdd} {tb+7*hold+tc+100p} 0)
 Vb1     b1_s    0   pwl(0 0
 + {t0+2*hold} 0 {t0+2*hold+100p} {vdd}  {t0+4*hold} {vdd} {t0+4*hold+100p} 0
-+ {t0+6*hold} 0 {t0+6*hold+100p} {vdd}
++ {t0+6*hold+tc} 0 {t0+6*hold+tc+100p} {vdd}
 + {tb+2*hold} {vdd} {tb+2*hold+100p} 0  {tb+4*hold} 0 {tb+4*hold+100p} {vdd}
-+ {tb+6*hold} {vdd} {tb+6*hold+100p} 0)
++ {tb+6*hold+tc} {vdd} {tb+6*hold+tc+100p} 0)
 Vb2     b2_s    0   pwl(0 0
 + {t0+4*hold} 0 {t0+4*hold+100p} {vdd}
 + {tb+4*hold} {vdd} {tb+4*hold+100p} 0)
@@ -68,7 +70,7 @@ Ikick   xdut.ip xdut.in pulse(0 100u 2n 50p 50p 300p 1)
 .control
 set num_threads=1
 save v(xdut.ip) v(xdut.in)
-tran 10p 509n
+tran 10p 533n
 let vtank = v(xdut.ip) - v(xdut.in)
 
 * frequency at the end of each hold from two 10 ns windows of 18 periods,
@@ -76,7 +78,8 @@ let vtank = v(xdut.ip) - v(xdut.in)
 * times must match the .param line.
 let t0 = 40n
 let hold = 28n
-let tb = t0 + 8*hold + 20n
+let tc = 12n
+let tb = t0 + 8*hold + tc + 20n
 let ftop = vector(8)*0
 let fbottom = vector(8)*0
 let k = 0
@@ -84,9 +87,15 @@ while k < 16
   if k < 8
     let code = k
     let tend = t0 + (k + 1)*hold
+    if k >= 4
+      let tend = tend + tc
+    end
   else
     let code = 15 - k
     let tend = tb + (k - 7)*hold
+    if k >= 12
+      let tend = tend + tc
+    end
   end
   let from1 = tend - 20n
   let from2 = tend - 10n
