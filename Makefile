@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all tables plots doc-plots sim bench crossed unit signoff test clean
+.PHONY: all tables plots doc-plots sim bench crossed startup-gain unit signoff test clean
 
 all: tables plots
 
@@ -42,6 +42,12 @@ CROSSED_BENCHES := top tune loops div det
 crossed:
 	signoff sim studies/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
 	    --samples 0 -j 8 --out build/crossed
+
+# small-signal start-up gain at the bias point, e.g. CORNER=ss_hot
+startup-gain:
+	$(PYTHON) studies/startup_gain/cut_core.py
+	signoff sim studies/startup_gain/startup_gain.toml startup_gain --corner $(CORNER) \
+	    --out build/studies/gain_$(CORNER)
 
 # unit tests; pytest's exit code 5 means no test was collected
 unit:
