@@ -2,13 +2,14 @@ POWQO irr: I/Q error at the LO outputs, one mismatch sample
 * ---------------------------------------------------------------------------
 * irr.sp  LO waveforms for the image-rejection post script
 * ---------------------------------------------------------------------------
-* Code 3 at vtune 0.55 V. At ss_hot the start from noise takes 60 to
-* 110 ns, so each sample is instead started by 4 mA injected in quadrature,
-* I leading, for the first 8 ns. The window from 35 to 50 ns (about 36
-* periods) lies 27 ns after the injection ends. A sample whose I-leading mode
-* is unstable turns over within that time and reads far below zero. The
-* wrong-mode start itself is the mode bench's. irr_post.py reads the LO
-* outputs written to irr_lo.dat.
+* Code 3 at vtune 0.55 V. The run starts from the operating point with en
+* high, so every bias node is settled at time zero and the window does not
+* fall inside the start-up from en, which is the top bench's. A 1 mA
+* quadrature injection, I leading, for the first 2 ns picks the mode from the
+* balanced point. A sample whose I-leading mode is unstable turns over before
+* the window and reads far below zero. irr_post.py reads the LO outputs, the
+* tank voltages and the supply written to irr_lo.dat, and fails the sample
+* unless every LO cycle is rail to rail and the tanks are steady.
 
 .include ../spice/qvco_rf.spice
 
@@ -19,7 +20,7 @@ POWQO irr: I/Q error at the LO outputs, one mismatch sample
 * ---------------------------------------------------------------------------
 Vdd     vdd     0   {vdd}
 Iref    iref    0   50u
-Ven     en_s    0   pulse(0 {vdd} 0.5n 100p 100p 1 2)
+Ven     en_s    0   {vdd}
 Ren     en_s    en  500
 Vtest   test_s  0   0
 Rtest   test_s  test_en 500
@@ -48,19 +49,22 @@ Xldq    tqp     tqn   ldqp  ldqn  0  vdd  0   cml_div2
 Cdet    det_out 0   2p
 Cref    det_ref 0   2p
 
-* start-up injection, I leading Q by 90 deg
-Bstart_i  xdut.ip xdut.in  i = 4m*cos(2*pi*finj*time)*(time < 8n)
-Bstart_q  xdut.qp xdut.qn  i = 4m*sin(2*pi*finj*time)*(time < 8n)
+* mode injection, I leading Q by 90 deg
+Bstart_i  xdut.ip xdut.in  i = 1m*cos(2*pi*finj*time)*(time < 2n)
+Bstart_q  xdut.qp xdut.qn  i = 1m*sin(2*pi*finj*time)*(time < 2n)
 
 .control
 set num_threads=1
 
-* settled window only
-save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
-tran 10p 50n 35n
-linearize v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+* window from 14 to 24 ns, about 24 periods
+save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd)
+tran 10p 24n 14n
+linearize v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd)
+let tank_i = v(xdut.ip) - v(xdut.in)
+let tank_q = v(xdut.qp) - v(xdut.qn)
+let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata irr_lo.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+wrdata irr_lo.dat v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) tank_i tank_q supply
 .endc
 .end

@@ -10,15 +10,22 @@ from pathlib import Path
 
 import numpy as np
 
-DATA_FILE      = "irr_lo.dat"
-COLUMNS        = ("time", "lo_ip", "lo_in", "lo_qp", "lo_qn")
-F_MIN_HZ       = 1.0e9
-F_MAX_HZ       = 4.0e9
-MIN_PERIODS    = 16
-MIN_SWING_V    = 0.1
-HYSTERESIS     = 0.2
-HARMONICS      = 7
-FREQ_MATCH     = 0.01
+DATA_FILE        = "irr_lo.dat"
+COLUMNS          = ("time", "lo_ip", "lo_in", "lo_qp", "lo_qn",
+                    "tank_i", "tank_q", "supply")
+LO_OUTPUTS       = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
+F_MIN_HZ         = 1.0e9
+F_MAX_HZ         = 4.0e9
+MIN_PERIODS      = 16
+MIN_SWING_V      = 0.1
+HYSTERESIS       = 0.2
+HARMONICS        = 7
+FREQ_MATCH       = 0.01
+
+# settling checks over the window
+RAIL_MARGIN      = 0.05
+AMPLITUDE_SPREAD = 0.02
+FREQUENCY_DRIFT  = 5e-4
 
 # Beyond 100 dB either way the figure is numerical noise, so it is held there.
 IRR_CEILING_DB = 100.0
@@ -144,6 +151,67 @@ def phasor(t, x, frequency):
 
 
 # ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def check_rail_to_rail(t, outputs, edges, supply):
+    """Every whole cycle of every LO output reaches both rails.
+
+    Cycles run from one rising edge of edges to the next. A cycle counts as
+    rail to rail when it rises above (1 - RAIL_MARGIN) of the supply and
+    falls below RAIL_MARGIN of it.
+    """
+    high = (1 - RAIL_MARGIN) * supply
+    low = RAIL_MARGIN * supply
+    for name, x in outputs.items():
+        for number, (start, stop) in enumerate(zip(edges[:-1], edges[1:]), start=1):
+            cycle = x[(t >= start) & (t < stop)]
+            if cycle.size == 0:
+                raise MeasurementError(f"{name} has no samples in cycle {number}")
+            if cycle.max() < high or cycle.min() > low:
+                raise MeasurementError(
+                    f"{name} swings {cycle.min():.3f} to {cycle.max():.3f} V in cycle "
+                    f"{number} at {start * 1e9:.2f} ns, not rail to rail")
+
+
+def check_steady(name, t, x):
+    """Amplitude and frequency of one tank steady across the window.
+
+    Each whole cycle's peak-to-peak lies within AMPLITUDE_SPREAD of their mean,
+    and the frequencies of the two halves of the window agree within
+    FREQUENCY_DRIFT.
+    """
+    edges = rising_crossings(t, x)
+    if len(edges) < MIN_PERIODS + 1:
+        raise MeasurementError(f"{name} tank has {max(len(edges) - 1, 0)} whole periods")
+    swings = np.array([np.ptp(x[(t >= start) & (t < stop)])
+                       for start, stop in zip(edges[:-1], edges[1:])])
+    spread = (swings.max() - swings.min()) / swings.mean()
+    if spread > AMPLITUDE_SPREAD:
+        raise MeasurementError(f"{name} tank amplitude moves by {spread * 100:.2f} % "
+                               f"across the window ({swings.min():.3f} to "
+                               f"{swings.max():.3f} V)")
+
+    middle = len(edges) // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (len(edges) - 1 - middle) / (edges[-1] - edges[middle])
+    drift = second / first - 1
+    if abs(drift) > FREQUENCY_DRIFT:
+        raise MeasurementError(f"{name} tank frequency drifts by {drift * 1e6:.0f} ppm "
+                               f"between the halves of the window")
+
+
+def check_settled(lo):
+    """The window holds a settled, locked oscillation at full LO swing."""
+    t = lo["time"]
+    supply = float(np.median(lo["supply"]))
+    for name in ("I", "Q"):
+        check_steady(name, t, lo[f"tank_{name.lower()}"])
+    edges = rising_crossings(t, lo["tank_i"])
+    check_rail_to_rail(t, {name: lo[name] for name in LO_OUTPUTS}, edges, supply)
+
+
+# ---------------------------------------------------------------------------
 # I/Q error
 # ---------------------------------------------------------------------------
 
@@ -208,6 +276,7 @@ def main():
 
     try:
         lo = read_lo(Path(folder) / DATA_FILE)
+        check_settled(lo)
         result = iq_error(lo["time"], lo["lo_ip"] - lo["lo_in"],
                           lo["lo_qp"] - lo["lo_qn"])
     except MeasurementError as error:

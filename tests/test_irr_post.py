@@ -54,6 +54,18 @@ def buffer_outputs(t, q_delay, q_high=VDD, frequency=FREQUENCY):
             square(t, start + q_delay + period / 2, q_high, frequency=frequency))
 
 
+def tank_voltages(t, q_delay, frequency=FREQUENCY, amplitude=0.4):
+    """Differential I and Q tank voltages, leading the LO outputs by 0.13 period."""
+    return (amplitude * np.sin(2 * np.pi * frequency * t),
+            amplitude * np.sin(2 * np.pi * frequency * (t - q_delay)))
+
+
+def window(t, q_delay, q_high=VDD, frequency=FREQUENCY):
+    """Every column after time of a settled window."""
+    return (*buffer_outputs(t, q_delay, q_high, frequency),
+            *tank_voltages(t, q_delay, frequency), np.full_like(t, VDD))
+
+
 def closed_form_irr_db(gain_error, phase_error_deg):
     """Wanted over image sideband of a quadrature mixer with these errors."""
     a = (1 + gain_error) * np.exp(1j * np.radians(phase_error_deg))
@@ -61,6 +73,7 @@ def closed_form_irr_db(gain_error, phase_error_deg):
 
 
 def write_lo(folder, t, columns, names=irr_post.COLUMNS):
+    assert len(columns) + 1 == len(names)
     lines = [" ".join(f"{name:<16}" for name in names)]
     data = np.column_stack([t, *columns])
     lines += [" ".join(f"{value: .8e}" for value in row) for row in data]
@@ -187,12 +200,105 @@ def test_square_waves_at_span_ends(frequency):
 
 
 # ---------------------------------------------------------------------------
+# Settling checks
+# ---------------------------------------------------------------------------
+
+def chirped_window(drift=0.0, growth=0.0, periods=PERIODS):
+    """Settled window whose frequency and tank amplitude change linearly.
+
+    drift is the relative frequency change from start to end and growth the
+    relative amplitude change. The LO outputs switch at the tank's zero
+    crossings with steep, rail-to-rail edges.
+    """
+    t = time_axis(periods=periods)
+    span = t[-1]
+    phase = 2 * np.pi * FREQUENCY * (t + 0.5 * drift * t ** 2 / span)
+    amplitude = 0.4 * (1 + growth * t / span)
+
+    def lo(offset):
+        return VDD * np.clip(0.5 + 4 * np.sin(phase - offset), 0, 1)
+
+    columns = (lo(0), lo(np.pi), lo(np.pi / 2), lo(3 * np.pi / 2),
+               amplitude * np.sin(phase), amplitude * np.sin(phase - np.pi / 2),
+               np.full_like(t, VDD))
+    return {"time": t, **dict(zip(irr_post.COLUMNS[1:], columns))}
+
+
+def test_settled_window_passes():
+    lo = chirped_window()
+    irr_post.check_settled(lo)
+    result = irr_post.iq_error(lo["time"], lo["lo_ip"] - lo["lo_in"], lo["lo_qp"] - lo["lo_qn"])
+    assert result.i_lead_deg == pytest.approx(90.0, abs=0.05)
+
+
+# The halves' frequencies differ by about half the end-to-end drift, so 6e-4
+# reads 3e-4 and 1.5e-3 reads 7.5e-4 against the 5e-4 allowed.
+@pytest.mark.parametrize("drift", [6e-4, -6e-4])
+def test_small_drift_passes(drift):
+    irr_post.check_settled(chirped_window(drift=drift))
+
+
+@pytest.mark.parametrize("drift", [1.5e-3, -1.5e-3])
+def test_drifting_frequency_fails(drift):
+    with pytest.raises(irr_post.MeasurementError, match="drifts by"):
+        irr_post.check_settled(chirped_window(drift=drift))
+
+
+@pytest.mark.parametrize("growth", [0.015, -0.015])
+def test_small_amplitude_change_passes(growth):
+    irr_post.check_settled(chirped_window(growth=growth))
+
+
+@pytest.mark.parametrize("growth", [0.03, -0.03])
+def test_drifting_amplitude_fails(growth):
+    with pytest.raises(irr_post.MeasurementError, match="amplitude moves"):
+        irr_post.check_settled(chirped_window(growth=growth))
+
+
+@pytest.mark.parametrize("output", irr_post.LO_OUTPUTS)
+@pytest.mark.parametrize("level", [0.5, 1.5])
+def test_one_short_cycle_fails(output, level):
+    # One cycle of one output becomes a pulse that misses a rail: scaled by
+    # 0.5 it never reaches the top, lifted by 0.5 V it never reaches vss.
+    lo = chirped_window()
+    t = lo["time"]
+    cycle = (t >= 10 / FREQUENCY) & (t < 11 / FREQUENCY)
+    if level < 1:
+        lo[output][cycle] *= level
+    else:
+        lo[output][cycle] = np.minimum(lo[output][cycle] + 0.5, VDD)
+    with pytest.raises(irr_post.MeasurementError, match=f"{output} swings .* not rail to rail"):
+        irr_post.check_settled(lo)
+
+
+def test_rail_margin_scales_with_supply():
+    # LO outputs of 1.2 V read against a 1.4 V supply miss the top rail.
+    lo = chirped_window()
+    lo["supply"] = np.full_like(lo["time"], 1.4)
+    with pytest.raises(irr_post.MeasurementError, match="not rail to rail"):
+        irr_post.check_settled(lo)
+
+
+def test_dying_tank_fails(tmp_path):
+    # The LO outputs shrink to pulses while the tank amplitude dips.
+    lo = chirped_window()
+    t = lo["time"]
+    dip = 1 - 0.8 * np.exp(-((t - t[-1] / 2) / 2e-9) ** 2)
+    for name in ("tank_i", "tank_q"):
+        lo[name] = lo[name] * dip
+    for name in irr_post.LO_OUTPUTS:
+        lo[name] = VDD / 2 + (lo[name] - VDD / 2) * dip
+    write_lo(tmp_path, t, [lo[name] for name in irr_post.COLUMNS[1:]])
+    assert_fails(tmp_path, "amplitude moves")
+
+
+# ---------------------------------------------------------------------------
 # Whole script on files
 # ---------------------------------------------------------------------------
 
 def test_script_prints_figures(tmp_path):
     t = time_axis()
-    write_lo(tmp_path, t, buffer_outputs(t, 1 / FREQUENCY / 4 + 2e-12, VDD * 1.03))
+    write_lo(tmp_path, t, window(t, 1 / FREQUENCY / 4 + 2e-12, VDD * 1.03))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
 
@@ -207,8 +313,9 @@ def test_script_prints_figures(tmp_path):
 
 def test_script_reads_voltage_names(tmp_path):
     t = time_axis()
-    names = ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)"]
-    write_lo(tmp_path, t, buffer_outputs(t, 1 / FREQUENCY / 4), names)
+    names = ["time", "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "tank_i", "tank_q",
+             "supply"]
+    write_lo(tmp_path, t, window(t, 1 / FREQUENCY / 4), names)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["i_lead_deg"] == pytest.approx(90.0, abs=0.02)
@@ -237,34 +344,35 @@ def test_truncated_row_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     t = time_axis()
-    ip, in_, qp, _ = buffer_outputs(t, 1 / FREQUENCY / 4)
-    write_lo(tmp_path, t, (ip, in_, qp), irr_post.COLUMNS[:4])
+    columns = window(t, 1 / FREQUENCY / 4)
+    names = [name for name in irr_post.COLUMNS if name != "lo_qn"]
+    write_lo(tmp_path, t, columns[:3] + columns[4:], names)
     assert_fails(tmp_path, "missing columns lo_qn")
 
 
 @pytest.mark.parametrize("flat_phase", ["I", "Q"])
 def test_flat_signal_fails(tmp_path, flat_phase):
     t = time_axis()
-    ip, in_, qp, qn = buffer_outputs(t, 1 / FREQUENCY / 4)
+    ip, in_, qp, qn, tank_i, tank_q, supply = window(t, 1 / FREQUENCY / 4)
     flat = np.full_like(t, VDD / 2)
     if flat_phase == "I":
         ip, in_ = flat, flat + 1e-3
     else:
         qp, qn = flat, flat + 1e-3
-    write_lo(tmp_path, t, (ip, in_, qp, qn))
-    assert_fails(tmp_path, f"{flat_phase} is flat")
+    write_lo(tmp_path, t, (ip, in_, qp, qn, tank_i, tank_q, supply))
+    assert_fails(tmp_path, "lo_ip" if flat_phase == "I" else "lo_qp")
 
 
 def test_too_few_periods_fail(tmp_path):
     t = time_axis(periods=6)
-    write_lo(tmp_path, t, buffer_outputs(t, 1 / FREQUENCY / 4))
+    write_lo(tmp_path, t, window(t, 1 / FREQUENCY / 4))
     assert_fails(tmp_path, "whole periods")
 
 
 @pytest.mark.parametrize("frequency", [0.5e9, 5.0e9])
 def test_frequency_out_of_range_fails(tmp_path, frequency):
     t = time_axis(frequency)
-    write_lo(tmp_path, t, buffer_outputs(t, 1 / frequency / 4, frequency=frequency))
+    write_lo(tmp_path, t, window(t, 1 / frequency / 4, frequency=frequency))
     assert_fails(tmp_path, "outside")
 
 
