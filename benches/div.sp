@@ -1,27 +1,48 @@
-div bench, taps and divide-by-16 chain from a 2.58 GHz tank
+div bench, taps and divide-by-16 chain driven as the tank drives them
 
 * ---------------------------------------------------------------------------
-* div.sp  divider ratio and dead-tank check
+* div.sp  divider ratio, highest frequency and dead-tank check
 * ---------------------------------------------------------------------------
 
 .include spice/div16.spice
 
 * ---------------------------------------------------------------------------
-* stimulus
+* tank at the top of the band
 * ---------------------------------------------------------------------------
-.param vcm    = 0.45
-.param amp    = 0.25
+* Differential amplitude and common mode of the I tank in the whole macro at
+* code 0 and vtune 0.2 V, one pair for each corner, picked by temperature
+* and supply. Every test frequency takes the amplitude of the top of the
+* band, since the tank never runs higher.
+.param amp_tt  = 0.744   cm_tt  = 0.433
+.param amp_ssc = 0.691   cm_ssc = 0.497
+.param amp_ssh = 0.629   cm_ssh = 0.456
+.param amp_ffc = 0.812   cm_ffc = 0.430
+.func tank_amp() { temper < -20 ? (vdd < 1.2 ? amp_ssc : amp_ffc) : (temper > 60 ? amp_ssh : amp_tt) }
+.func tank_cm()  { temper < -20 ? (vdd < 1.2 ? cm_ssc : cm_ffc) : (temper > 60 ? cm_ssh : cm_tt) }
+
 .param fin    = 2.58e9
 .param decay  = 0
+.param ltank  = 3e-9
+.param rloss  = 4.6
+.param rcm    = 5k
+.param cload  = 26f
+.param omega  = {2 * 3.14159265 * fin}
+.param ctank  = {1 / (omega * omega * ltank) - cload}
+.param gpar   = {rloss / (omega * ltank * omega * ltank) + 1 / (2 * rcm)}
 
-* The tank is a differential sine behind its own impedance. The dead-tank
-* run sets decay, so the tank dies within a few nanoseconds and leaves the
-* divider in a real state. Started from the operating point instead, a
-* latch ring that free-runs could sit on its balanced point and pass.
-Vtank_p tank_p  0  sin({vcm} {amp}  {fin} 0 {decay})
-Vtank_n tank_n  0  sin({vcm} {-amp} {fin} 0 {decay})
-Rtank_p tank_p  ip 230
-Rtank_n tank_n  in 230
+* The tank is the inductor model tuned by a capacitor to the test frequency
+* and fed by a current that gives its amplitude, so the taps see the tank's
+* own impedance, low and capacitive at the harmonics they draw. The
+* dead-tank run sets decay, so the drive is gone within a few nanoseconds
+* and the tank rings down into a real resting state. Started from the
+* operating point instead, a latch ring that free-runs could sit on its
+* balanced point and pass.
+XLtank  ip  in  0  inductor
+Ctank   ip  in  {ctank}
+Bdrive  in  ip  i = tank_amp() * gpar * sin(2 * pi * fin * time) * exp(-decay * time)
+Bcm     cm  0   v = tank_cm()
+Rcm_p   cm  ip  {rcm}
+Rcm_n   cm  in  {rcm}
 
 Vdd     vdd     0  {vdd}
 Iref    iref    0  50u
@@ -38,49 +59,81 @@ Xtap_p  ip    ckp  en  vdd  0  tap_buffer
 Xtap_n  in    ckn  en  vdd  0  tap_buffer
 Xdiv    ckp   ckn  div_out  ncml  vdd  0  div16
 
-* test multiplexer and wire
+* tap wiring, as in the macro, and the test multiplexer with its wire
+Cw_ckp  ckp      0  10f
+Cw_ckn  ckn      0  10f
 Cpin    div_out  0  50f
-
-.tran 20p 67n
 
 * ---------------------------------------------------------------------------
 * measurements
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(tank_p) v(tank_n) v(div_out) v(vdd)
+save v(ip) v(in) v(ckp) v(ckn) v(div_out) v(vdd)
+let supply = @vdd[dc]
+set vs = "$&supply"
+set ratio_258 = 0
+set f_max = 0
+set dividing = 1
 
-* ratio over 8 output periods, after 10 ns of settling
-run
-let half = v(vdd)[0] / 2
-let above = v(div_out) gt half
-let last = length(above) - 1
-let before = length(above) - 2
-let late = time ge 10n
-let rises = mean((above[1,$&last] gt above[0,$&before]) * late[1,$&last]) * last
-let out_first = -1
-let out_last = -1
-let in_first = -1
-let in_last = -1
-if rises ge 9
-  meas tran out_first when v(div_out)=$&half rise=1 td=10n
-  meas tran out_last  when v(div_out)=$&half rise=9 td=10n
-  let tank = v(tank_p) - v(tank_n)
-  meas tran in_first  when tank=0 rise=1 td=10n
-  meas tran in_last   when tank=0 rise=129 td=10n
+* At each test frequency in turn, div_out must rise at least 4 times after
+* 10 ns, and 3 of its periods must last 48 tank periods within 0.01 of 16.
+* The taps' bias settles slowly at ss_hot, so an earlier start reads the
+* ratio up to 0.05 % low.
+foreach fin 2.58e9 3.0e9 3.2e9
+  alterparam fin = $fin
+  reset
+  let stop = 10n + 4.5 * 16 / $fin
+  tran 10p $&stop
+  let half = $vs / 2
+  let tank = v(ip) - v(in)
+  meas tran tank_vpp pp tank from=10n to=$&stop
+  let above = v(div_out) gt half
+  let last = length(above) - 1
+  let before = length(above) - 2
+  let late = time ge 10n
+  let rises = mean((above[1,$&last] gt above[0,$&before]) * late[1,$&last]) * last
+  let out_first = -1
+  let out_last = -1
+  let in_first = -1
+  let in_last = -1
+  if rises gt 3.5
+    meas tran out_first when v(div_out)=$&half rise=1 td=10n
+    meas tran out_last  when v(div_out)=$&half rise=4 td=10n
+    meas tran in_first  when tank=0 rise=1 td=$&out_first
+    meas tran in_last   when tank=0 rise=49 td=$&out_first
+  end
+  let fin_ghz = $fin / 1e9
+  if (out_first gt 0) and (out_last gt out_first) and (in_first gt 0) and (in_last gt in_first)
+    let ratio = ((out_last - out_first) / 3) / ((in_last - in_first) / 48)
+    echo "at $&fin_ghz GHz: tank $&tank_vpp Vpp differential, ratio $&ratio"
+    if abs(ratio - 16) gt 0.01
+      set dividing = 0
+    end
+    if $fin = 2.58e9
+      set ratio_258 = "$&ratio"
+    end
+  else
+    echo "at $&fin_ghz GHz: tank $&tank_vpp Vpp differential, div_out rose $&rises times after 10 ns, the ratio needs 4"
+    set dividing = 0
+  end
+  if $dividing = 1
+    set f_max = "$&fin_ghz"
+  end
+  destroy all
 end
-if (out_first gt 0) and (out_last gt out_first) and (in_first gt 0) and (in_last gt in_first)
-  let ratio = ((out_last - out_first) / 8) / ((in_last - in_first) / 128)
-  print ratio
-else
-  echo "error: div_out rose $&rises times after 10 ns, the ratio needs 9"
+
+if $ratio_258 > 0
+  echo "ratio = $ratio_258"
 end
+echo "f_max_ghz = $f_max"
 
 * dead tank, swing gone by 10 ns, window 12 to 30 ns
+alterparam fin = 2.58e9
 alterparam decay = 2e9
 reset
-tran 20p 30n
-let half = v(vdd)[0] / 2
+tran 10p 30n
+let half = $vs / 2
 let above = v(div_out) gt half
 let last = length(above) - 1
 let before = length(above) - 2
@@ -90,7 +143,7 @@ let dead_first = -1
 let dead_next = -1
 let dead_freq_ghz = 0
 let dead_measured = 1
-if crossings ge 3
+if crossings gt 2.5
   meas tran dead_first when v(div_out)=$&half cross=1 td=12n
   meas tran dead_next  when v(div_out)=$&half cross=3 td=12n
   let dead_measured = (dead_first gt 0) and (dead_next gt dead_first)
@@ -98,7 +151,7 @@ if crossings ge 3
     let dead_freq_ghz = 16e-9 / (dead_next - dead_first)
   end
 end
-if crossings eq 2
+if (crossings gt 1.5) and (crossings lt 2.5)
   meas tran dead_first when v(div_out)=$&half cross=1 td=12n
   meas tran dead_next  when v(div_out)=$&half cross=2 td=12n
   let dead_measured = (dead_first gt 0) and (dead_next gt dead_first)

@@ -36,10 +36,14 @@ XMfoot    foot     en       vss   vss  sg13_lv_nmos  w=8u     l=0.13u   $ 20 mV 
 XMup      first    en       vdd   vdd  sg13_lv_pmos  w=0.15u  l=0.13u   $ minimum, leakage path only
 
 * output inverters
-XMn5      second   first    vss   vss  sg13_lv_nmos  w=0.4u   l=0.13u   $ taper of 1.5
-XMp5      second   first    vdd   vdd  sg13_lv_pmos  w=0.8u   l=0.13u
-XMn6      out      second   vss   vss  sg13_lv_nmos  w=0.6u   l=0.13u   $ CML clock pair, about 10 um of gate
-XMp6      out      second   vdd   vdd  sg13_lv_pmos  w=1.2u   l=0.13u
+* The clock node carries about 35 fF (10 um of CML clock gates and the
+* wires). A 0.6 um output stage left it a 0.6 V sine at 2.7 GHz at
+* ss_cold, which starved the 4:1 clock pairs of their sense phase, so the
+* output stage drives it rail to rail with edges near 50 ps instead.
+XMn5      second   first    vss   vss  sg13_lv_nmos  w=0.6u   l=0.13u   $ taper of 2.5
+XMp5      second   first    vdd   vdd  sg13_lv_pmos  w=1.2u   l=0.13u
+XMn6      out      second   vss   vss  sg13_lv_nmos  w=1.5u   l=0.13u   $ rail to rail into 35 fF at 3 GHz, ss_cold
+XMp6      out      second   vdd   vdd  sg13_lv_pmos  w=3u     l=0.13u
 
 * estimated wiring
 Cw_in     in       vss  2f
