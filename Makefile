@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+SEED    ?= 7
 
-.PHONY: all tables plots sim bench unit signoff test clean
+.PHONY: all tables plots sim bench irr-seed unit signoff test clean
 
 all: tables plots
 
@@ -24,6 +25,12 @@ sim:
 # one bench at one corner, e.g. make bench BENCH=tune CORNER=ss_hot
 bench:
 	signoff sim signoff/powqo.toml $(BENCH) --corner $(CORNER)
+
+# image rejection over another draw of 16 samples at one corner,
+# e.g. make irr-seed SEED=7 CORNER=ss_hot
+irr-seed:
+	signoff sim signoff/powqo.toml irr --corner $(CORNER) --samples 16 --seed $(SEED) \
+	    -j 2 --out build/irr_seed$(SEED)_$(CORNER)
 
 # unit tests; pytest's exit code 5 means no test was collected
 unit:
