@@ -56,9 +56,9 @@ Bstart_q  xdut.qp xdut.qn  i = 1m*sin(2*pi*finj*time)*(time < 2n)
 .control
 set num_threads=1
 
-* window from 14 to 24 ns, about 24 periods
+* window from 11 to 19 ns, about 19 periods
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd)
-tran 10p 24n 14n
+tran 10p 19n 11n
 linearize v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd)
 let tank_i = v(xdut.ip) - v(xdut.in)
 let tank_q = v(xdut.qp) - v(xdut.qn)

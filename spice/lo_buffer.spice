@@ -49,22 +49,22 @@ XMup      first    en       vdd   vdd  sg13_lv_pmos  w=0.15u  l=0.13u   $ minimu
 * Two stages, not three, so the delay that mismatch scales is short. The
 * kit draws its length and width error per instance, so every stage is 8
 * units. The output is the inverse of the tank node on all four phases.
-XMna1    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u   $ 8 units, taper of 2.4
-XMna2    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u
-XMna3    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u
-XMna4    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u
-XMna5    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u
-XMna6    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u
-XMna7    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u
-XMna8    second   first    vss   vss  sg13_lv_nmos  w=0.4u  l=0.2u
-XMpa1    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u   $ raised trip for a 50 % output duty
-XMpa2    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u
-XMpa3    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u
-XMpa4    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u
-XMpa5    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u
-XMpa6    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u
-XMpa7    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u
-XMpa8    second   first    vdd   vdd  sg13_lv_pmos  w=0.95u  l=0.2u
+XMna1    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u   $ 8 units, taper of 1.6, full swing at ss_hot
+XMna2    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u
+XMna3    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u
+XMna4    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u
+XMna5    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u
+XMna6    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u
+XMna7    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u
+XMna8    second   first    vss   vss  sg13_lv_nmos  w=0.6u  l=0.2u
+XMpa1    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u   $ raised trip for a 50 % output duty
+XMpa2    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u
+XMpa3    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u
+XMpa4    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u
+XMpa5    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u
+XMpa6    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u
+XMpa7    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u
+XMpa8    second   first    vdd   vdd  sg13_lv_pmos  w=1.4u  l=0.2u
 XMno1    out      second   vss   vss  sg13_lv_nmos  w=0.625u  l=0.13u   $ 8 units, 50 fF mixer load, 20 ps edges
 XMno2    out      second   vss   vss  sg13_lv_nmos  w=0.625u  l=0.13u
 XMno3    out      second   vss   vss  sg13_lv_nmos  w=0.625u  l=0.13u
