@@ -13,10 +13,10 @@ div bench, taps and divide-by-16 chain driven as the tank drives them
 * code 0 and vtune 0.2 V, one pair for each corner, picked by temperature
 * and supply. Every test frequency takes the amplitude of the top of the
 * band, since the tank never runs higher.
-.param amp_tt  = 0.744   cm_tt  = 0.433
-.param amp_ssc = 0.691   cm_ssc = 0.497
-.param amp_ssh = 0.629   cm_ssh = 0.456
-.param amp_ffc = 0.812   cm_ffc = 0.430
+.param amp_tt  = 0.640   cm_tt  = 0.447
+.param amp_ssc = 0.584   cm_ssc = 0.525
+.param amp_ssh = 0.520   cm_ssh = 0.479
+.param amp_ffc = 0.719   cm_ffc = 0.426
 .func tank_amp() { temper < -20 ? (vdd < 1.2 ? amp_ssc : amp_ffc) : (temper > 60 ? amp_ssh : amp_tt) }
 .func tank_cm()  { temper < -20 ? (vdd < 1.2 ? cm_ssc : cm_ffc) : (temper > 60 ? cm_ssh : cm_tt) }
 
