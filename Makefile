@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all tables plots sim bench unit signoff test clean
+.PHONY: all tables plots sim bench push-split unit signoff test clean
 
 all: tables plots
 
@@ -24,6 +24,12 @@ sim:
 # one bench at one corner, e.g. make bench BENCH=tune CORNER=ss_hot
 bench:
 	signoff sim signoff/powqo.toml $(BENCH) --corner $(CORNER)
+
+# supply pushing split by block, both codes that reach 2.44 GHz, two runs
+# at a time (a study, outside signoff/)
+push-split:
+	signoff sim studies/push_split.toml push_split --corner tt,ss_cold \
+	    --at which=0,1 -j 2 --out build/push_split
 
 # unit tests; pytest's exit code 5 means no test was collected
 unit:
