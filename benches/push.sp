@@ -249,6 +249,12 @@ while n < 60
       end
     end
     if phase = 2
+      let ha = f1 gt fo
+      let hb = f1 le fo
+      let va = v1
+      let fa = f1
+      let vb = v1
+      let fb = f1
       let slope = kguess
       let vt = v1 + (fo - f1)/slope
       let vt = vt + (0.2 - vt)*(vt lt 0.2) + (0.9 - vt)*(vt gt 0.9)
@@ -273,8 +279,8 @@ while n < 60
       let wait = tsettle
       continue
     end
-    if ((vt <= 0.2) & (fr < fo - tol)) | ((vt >= 0.9) & (fr > fo + tol)) | (tsteps >= 6)
-      if tsteps >= 6
+    if ((vt <= 0.2) & (fr < fo - tol)) | ((vt >= 0.9) & (fr > fo + tol)) | (tsteps >= 8)
+      if tsteps >= 8
         echo "code $&code: vtune search did not reach 2.44 GHz"
         let failed = 1
         break
@@ -288,6 +294,26 @@ while n < 60
       end
       continue
     end
+    * Kvco falls to a tenth near 0.9 V, so the search keeps a bracket and
+    * interpolates inside it once it has one, and steps at least 0.1 V
+    * until then.
+    if fr > fo
+      if (ha = 0) | (vt > va)
+        let ha = 1
+        let va = vt
+        let fa = fr
+      end
+    else
+      if (hb = 0) | (vt < vb)
+        let hb = 1
+        let vb = vt
+        let fb = fr
+      end
+    end
+    if (ha > 0) & (hb > 0)
+      let vt = va + (fo - fa)*(vb - va)/(fb - fa)
+      continue
+    end
     let slope = kguess
     if (v2 > 0) & (abs(v1 - v2) > 1e-3)
       let slope = (f1 - f2)/(v1 - v2)
@@ -295,7 +321,11 @@ while n < 60
         let slope = kguess
       end
     end
-    let vt = v1 + (fo - f1)/slope
+    let dvt = (fo - f1)/slope
+    if abs(dvt) < 0.1
+      let dvt = 0.1*dvt/abs(dvt)
+    end
+    let vt = v1 + dvt
     let vt = vt + (0.2 - vt)*(vt lt 0.2) + (0.9 - vt)*(vt gt 0.9)
     continue
   end
@@ -353,6 +383,12 @@ while n < 60
       let f1 = fr
       let v2 = -1
       let tsteps = 0
+      let ha = f1 gt fo
+      let hb = f1 le fo
+      let va = v1
+      let fa = f1
+      let vb = v1
+      let fb = f1
       let slope = kguess
       let vt = v1 + (fo - f1)/slope
       let vt = vt + (0.2 - vt)*(vt lt 0.2) + (0.9 - vt)*(vt gt 0.9)
