@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SEED    ?= 7
 
-.PHONY: all tables plots doc-plots sim bench crossed startup-gain irr-seed unit signoff test clean
+.PHONY: all tables plots doc-plots sim bench crossed startup-gain irr-seed push-split unit signoff test clean
 
 all: tables plots
 
@@ -55,6 +55,12 @@ startup-gain:
 irr-seed:
 	signoff sim signoff/powqo.toml irr --corner $(CORNER) --samples 16 --seed $(SEED) \
 	    -j 2 --out build/irr_seed$(SEED)_$(CORNER)
+
+# supply pushing split by block, both codes that reach 2.44 GHz, two runs
+# at a time (a study, outside signoff/)
+push-split:
+	signoff sim studies/push_split.toml push_split --corner tt,ss_cold \
+	    --at which=0,1 -j 2 --out build/push_split
 
 # unit tests; pytest's exit code 5 means no test was collected
 unit:
