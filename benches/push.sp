@@ -7,13 +7,14 @@ POWQO push: static supply pushing at 2.44 GHz
 * is paid twice. The first code steps the supply 60 mV away from the
 * corner's value and the next code steps it back, which keeps every step
 * inside 1.14 to 1.26 V and reads both directions. settle is five time
-* constants of the slowest bias node, the detector's follower gates
-* (35 ns at ss_cold). A code whose end lies within 10 MHz of 2.44 GHz is
-* read at that end.
+* constants of the slowest bias node, the detector's follower gates and
+* vbias (about 8 ns at ss_cold), and a reading whose frequency or any of
+* twelve bias nodes still moves is repeated in place. A code whose end lies
+* within 10 MHz of 2.44 GHz is read at that end.
 
 .include ../spice/qvco_rf.spice
 
-.param settle=180n search=15n win=10n start=60n
+.param settle=40n search=15n win=10n start=60n
 
 * ---------------------------------------------------------------------------
 * supply and inputs

@@ -13,8 +13,8 @@
 * ---------------------------------------------------------------------------
 * follower gate bias
 * ---------------------------------------------------------------------------
-XRbt    vdd   vbias  vss  rppd  w=0.5u  l=110u  b=0           $ 59 kohm, 6.7 uA with the lower leg
-XRbb    vbias vbb    vss  rppd  w=0.5u  l=220u  b=0           $ 118 kohm, vbias = 2/3 vdd
+XRbt    vdd   vbias  vss  rppd  w=0.5u  l=28u   b=0           $ 15 kohm, 27 uA with the lower leg, 5 ns settling
+XRbb    vbias vbb    vss  rppd  w=0.5u  l=56u   b=0           $ 30 kohm, vbias = 2/3 vdd
 XMbs    vbb   en     vss  vss   sg13_lv_nmos  w=2u  l=0.13u   $ divider off with en
 XCvb    vbias vss    cap_cmim  w=12u  l=12u                   $ 0.2 pF
 
@@ -23,8 +23,8 @@ XCvb    vbias vss    cap_cmim  w=12u  l=12u                   $ 0.2 pF
 * ---------------------------------------------------------------------------
 XCgp    inp   gp     cap_cmim  w=10u  l=10u                   $ 150 fF, 50x the gate
 XCgn    inn   gn     cap_cmim  w=10u  l=10u
-XRgp    gp    vbias  vss  rppd  w=0.5u  l=190u  b=0           $ 100 kohm, 15 ns with the coupling cap
-XRgn    gn    vbias  vss  rppd  w=0.5u  l=190u  b=0
+XRgp    gp    vbias  vss  rppd  w=0.5u  l=38u   b=0           $ 20 kohm, 3 ns with the coupling cap, 1 % of the tank loss
+XRgn    gn    vbias  vss  rppd  w=0.5u  l=38u   b=0
 XMfp    vdd   gp     pk   vss  sg13_lv_nmos  w=8u  l=0.13u     $ 8x the replica, which matches the peak current
 XMfn    vdd   gn     pk   vss  sg13_lv_nmos  w=8u  l=0.13u
 XMsk    pk    ndet   vss  vss  sg13_lv_nmos  w=1u  l=0.5u      $ 10 uA, 8 mV droop a period
