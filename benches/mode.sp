@@ -76,16 +76,20 @@ foreach step 0 7
     alterparam finj=2.2e9
   end
   reset
-  save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en)
+  save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(en) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
   tran 10p 85n
   let vloi = v(lo_ip) - v(lo_in)
   let vloq = v(lo_qp) - v(lo_qn)
+  let vtki = v(xdut.ip) - v(xdut.in)
+  let vtkq = v(xdut.qp) - v(xdut.qn)
 
   let vsup = @vdd[dc]
   let ten = -1
   meas tran ten when v(en)=$&vsup/2 rise=1
 
   * forced phase at the injection's end, then at 50 ns and after the step
+  * The forced phase is read at the tanks, because at 12 ns the buffers may
+  * still be starting at the slow corners and miss a crossing.
   foreach at 12n 50n 80n
     let tck = $at
     if $at = 50n
@@ -94,9 +98,15 @@ foreach step 0 7
     let ti = -1
     let tq = -1
     let ti2 = -1
-    meas tran ti when vloi=0 rise=1 from=$&tck
-    meas tran tq when vloq=0 rise=1 from=$&ti
-    meas tran ti2 when vloi=0 rise=2 from=$&tck
+    if $at = 12n
+      meas tran ti when vtki=0 rise=1 from=$&tck
+      meas tran tq when vtkq=0 rise=1 from=$&ti
+      meas tran ti2 when vtki=0 rise=2 from=$&tck
+    else
+      meas tran ti when vloi=0 rise=1 from=$&tck
+      meas tran tq when vloq=0 rise=1 from=$&ti
+      meas tran ti2 when vloi=0 rise=2 from=$&tck
+    end
     if (ten > 0) & (ti > 0) & (tq > ti) & (ti2 > ti)
       let lead = 360*(tq - ti)/(ti2 - ti)
       if lead > 180
