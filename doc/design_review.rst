@@ -9,8 +9,10 @@ The plan was reviewed before any design work by reviewers who had no part in
 it and who read only the requirements and the plan. They worked concrete
 cases by hand from the kit's data, with no circuit simulation, and reported
 the faults below. A second reading of the plan and the requirements gave the
-cases C1 to C4. The plan was corrected for each finding, and no limit of the
-specification was eased. A finding marked open has no passing run yet.
+cases C1 to C4. The first cut was then reviewed from its netlists, its
+waveforms and runs outside CI, which gave R13 to R25. The plan was corrected
+for each finding, and no limit of the specification was eased. A finding
+marked open has no passing run yet.
 
 2. Findings
 ===========
@@ -118,6 +120,107 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - major
      - Varactor resistors are 8 kohm. The model will add the Kvco term.
      - phase_noise (pnoise, not built yet)
+   * - R13
+     - Start-up was held by bias settling, not by the core's gain. At en the
+       tanks' common-mode step kicked the AC-coupled PMOS gate nodes from
+       0.22 to 0.67 V, and the tail stayed in its linear region for 35 ns at
+       tt and 45 ns at ss_cold. ss_hot took 112.5 ns.
+     - critical
+     - The vpg replica and its sink stay off for a start window of 11 to
+       15 ns after en, so the gate nodes ride the step on their coupling
+       capacitors and are then trimmed to vpg. Gate resistors 4 kohm,
+       varactor resistors 1 kohm, replica 300 uA with its head resistor
+       bypassed. startup_time is met at every corner. Open: at ss_cold the
+       gate nodes settle by about 30 ns, not 20, and the small-signal gain
+       at ss_hot and code 7 is 1.15 against the plan's 2 (``make
+       startup-gain``), which would need about 1.7 times the current.
+     - startup_time and tail_vsd_20ns_v (top) at four corners, .ci/run of commit 75df53e
+   * - R14
+     - The push bench read 8 to 28 ns after each step, about half the
+       static pushing.
+     - critical
+     - push reads 40 ns after each change, five time constants of the
+       slowest bias node once the detector bias was made fast, and repeats a
+       reading while the frequency or any of twelve bias nodes still moves.
+       vtune is searched to within 3 MHz of 2.44 GHz and a reading more than
+       10 MHz off gives no figure. At tt a reading 180 ns after each change
+       gives the same figure within 0.1 MHz/V.
+     - pushing (push) at four corners, .ci/run of commit 75df53e
+   * - R15
+     - The divider stopped at the top of code 0 at ss_cold, while the div
+       bench divided a weaker sine there.
+     - major
+     - Tap second and output stages widened so the CML clocks swing rail to
+       rail. div drives its taps from the inductor model at the whole
+       macro's amplitude and common mode, and prints the highest of 2.58,
+       3.0 and 3.2 GHz that it divides. Project rows divider_range and
+       divider_ratio_top. Open at the crossed corner ss_hot_bcs.
+     - divider_ratio, divider_range, dead_tank (div) and divider_ratio_top
+       (top) at four corners, .ci/run of commit 75df53e, and ``make crossed``
+   * - R16
+     - Image rejection had no margin at ss_hot, one sample misread as
+       unlocked and one stopped at its operating point.
+     - critical
+     - irr starts from the operating point with en high and a 2 ns
+       quadrature injection, and its post script fails a sample unless
+       every LO cycle is rail to rail and the tanks' amplitude and frequency
+       are steady. The LO buffer's first stage is 8 longer units, which
+       halves its phase sigma.
+     - image_rejection (irr, 16 samples) at four corners, .ci/run of commit 75df53e, and ``make
+       irr-seed SEED=7 CORNER=ss_hot``
+   * - R17
+     - Bench cost left no room for the rest of the work.
+     - major
+     - reltol 1e-3, one tune ladder with 10 ns windows, a push bench that
+       pays one start-up, shorter mode and det runs, fast bias nodes. The
+       CPU of each bench is in the README.
+     - CI wall time and bench CPU, .ci/run of commit 75df53e
+   * - R18
+     - The counter clock was bounded below the fastest div_out.
+     - minor
+     - div_clk is to be constrained at 200 MHz.
+     - not built yet (sequencer)
+   * - R19
+     - The detector reads 60 to 80 % low in the whole circuit.
+     - major
+     - Not fixed. Its bias now settles in about 8 ns, and det gives no
+       figure while its reading still moves.
+     - detector_error (det), stretch, not read
+   * - R20
+     - With iref absent the buffers idle at their trip points and draw
+       1.27 mW.
+     - minor
+     - No change. The datasheet will state it.
+     - none
+   * - R21
+     - Tank wiring resistance and inductance reach no row under a
+       capacitance-only extraction.
+     - critical
+     - For the drawn core.
+     - not built yet (layout)
+   * - R22
+     - The first CPU budget did not close.
+     - major
+     - Budget of 240 CPU minutes with everything built.
+     - CI wall time and bench CPU, .ci/run of commit 75df53e
+   * - R23
+     - The first start-up fix aimed at vpg's sink, not at the gate nodes.
+     - major
+     - As R13. The gate nodes are released with the common mode already
+       risen, and a 0.35 pF capacitor from the window signal takes their
+       landing error off vpg.
+     - startup_time and tail_vsd_20ns_v (top), .ci/run of commit 75df53e
+   * - R24
+     - A counter clocked by div_out is never cleared by a static div_out.
+     - major
+     - For the sequencer. The dead-tank run keeps div_out static or out of
+       band.
+     - dead_tank (div) at four corners, .ci/run of commit 75df53e; sequencer not built yet
+   * - R25
+     - An .op or .ac split cannot show the amplitude terms of the pushing.
+     - major
+     - Transient split with each block on its own supply, section 3.
+     - ``make push-split``, section 3
    * - C1
      - Every row is judged on schematics, so extra layout capacitance or
        unequal I and Q routing would pass unseen.
@@ -146,3 +249,93 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        startup_quadrature, and mode reads the forced-start phase by the same
        deadline.
      - top, mode
+
+3. Pushing split
+================
+
+The split was taken before the circuit was changed for pushing, with
+``make push-split`` (benches/push_split.sp through studies/push_split.toml).
+Each block takes its supply from its own source, and the sources are
+stepped by 60 mV into the supply range one at a time, then all together.
+Each frequency is read 170 ns after the step, five time constants of the
+slowest bias node of that circuit, and the bias nodes are shown still. The
+figures below are static pushing in MHz/V, from the schematic. The first-cut
+columns were recomputed from the runs' waveforms, because the deck then
+stored crossing times with seven digits. The columns marked fix are the
+first form of the start-up fix, before the bias currents were restored, so
+they are not the circuit that CI signs off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Block
+     - First cut, ss_cold, code 3, 0.200 V, 2.4354 GHz
+     - First cut, ss_cold, code 2, 0.463 V, 2.4395 GHz
+     - Fix, ss_cold, code 3, 0.218 V, 2.4433 GHz
+     - Fix, ss_cold, code 2, 0.474 V, 2.4399 GHz
+     - Fix, tt, code 4, 0.225 V, 2.4408 GHz
+   * - bias
+     - +90.8
+     - -48.6
+     - +17.2
+     - -155.0
+     - +116.4
+   * - core (tails, pairs, bank)
+     - -197.4
+     - +12.0
+     - -192.3
+     - +55.0
+     - -94.0
+   * - LO buffers
+     - -10.9
+     - -11.1
+     - -12.5
+     - -13.9
+     - -1.9
+   * - taps
+     - -7.0
+     - -7.8
+     - -6.6
+     - -8.0
+     - -6.9
+   * - detectors
+     - +0.2
+     - +0.1
+     - +0.1
+     - +0.1
+     - +0.1
+   * - divider input stages
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - +0.05
+   * - sum of the blocks
+     - -124.3
+     - -55.4
+     - -194.2
+     - -121.7
+     - +13.8
+   * - whole
+     - -37.1
+     - +8.1
+     - -33.0
+     - +16.3
+     - -11.0
+   * - bias and core, whole less the others
+     - -19.4
+     - +26.9
+     - -14.0
+     - +38.1
+     - -2.3
+
+Bias and core do not add, because a step on one side of the tail mirror
+alone moves the tail current by tens of percent, so their joint term in the
+last row is the one to read. Against the plan's budget, the buffer, tap and
+detector inputs give -9 to -22 MHz/V (budget 5), always negative, and the
+bias and core term, which holds the tail, the common mode and the
+varactors' amplitude term (budget 10 and 10), gives -19 to +38 MHz/V and
+changes sign between the codes. At ss_cold the swing is limited by voltage,
+so the amplitude follows the supply and the varactors turn it into
+frequency. The tt point at code 3 and the first cut at tt were not split.

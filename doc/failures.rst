@@ -97,24 +97,204 @@ window (45 to 60 ns after a noise start) fell inside the start-up, so those
 points gave no frequency or a 7-period record. The first hold of tune and
 push is now 100 ns longer, and irr starts each sample by injection.
 
-12. Slow start at ss_hot, code 7 (open)
+12. Slow start at ss_hot, code 7
+================================
+
+At ss_hot, code 7 and vtune 0.9 V the first cut took 112 ns to reach 90 %
+amplitude. Most of it was a hold, not a slow envelope. At en the PMOS pair
+and coupling gate nodes were first pulled up to vpg through their bias
+resistors and then kicked 0.35 to 0.45 V above it by the tanks' common-mode
+step, which left the tail in its linear region for 20 to 40 ns while the
+gates relaxed through 16 kohm. The fix is entry 14. The start now takes
+55.9 ns at ss_hot and at most 32.5 ns elsewhere (top in the .ci/run of
+commit 75df53e). The
+small-signal start-up gain at ss_hot and code 7 is 1.15 (start-up gain
+study), below the plan's 2, and stays open in the review table.
+
+
+13. Divider stops at the top of code 0, ss_cold
+===============================================
+
+In the top bench at ss_cold, code 0 and vtune 0.2 V (2.69 GHz), div_out
+stopped about 37 ns after en. The tap output inverter (0.6/1.2 um) drove
+about 35 fF of CML clock gates and left the clocks a 0.6 V sine (0.29 to
+0.92 V), which starved the sense side of the 4:1 clock pairs, so the CML
+output swung about 0.23 V, below the 0.3 V that the converter needs. The
+tap's second and output stages are now 0.6/1.2 and 1.5/3 um, and the clocks
+swing rail to rail. The div bench now drives its taps from the inductor
+model fed by a current, at the amplitude and common mode of the whole macro
+at each corner, with a 10 ps step. With the old cells it divides 2.58 GHz
+but fails 3.0 and 3.2 GHz at ss_cold. It did not fail at 2.69 GHz in steady
+state, although it reproduces the taps' swing, because the whole circuit
+failed while its bias was still settling, so the margin was thin rather
+than negative. With the new taps the chain divides 3.2 GHz at tt, ss_hot and
+ff_cold and 3.0 GHz at ss_cold, where the cml2cmos converter sets the limit.
+Doubling the converter's current made it worse, because it loads the CML
+output.
+
+
+14. PMOS gate nodes kicked above vpg
+====================================
+
+The cause of entry 12. The bias block now holds the vpg replica and its sink
+off for a start window of 11 to 15 ns after en, made from en by a 30 kohm
+rppd, a 0.5 pF cap_cmim and three inverters and discharged as soon as en
+falls. The gate nodes ride up with the common mode on their coupling
+capacitors and are then trimmed to vpg. The gate resistors are 4 kohm, the
+replica runs at 300 uA with its head resistor bypassed by 2 pF, and a
+0.35 pF capacitor from the window signal takes the gates' landing error off
+vpg as the window closes. At tt, 20 ns after en, vpg reads 0.228 V against
+0.247 V at the bias point, and the tail keeps 0.34 V (first cut: vpg 0.499 V,
+tail node 1.11 V). At ss_cold the gates are still 57 mV off at 20 ns and
+settle by about 30 ns.
+
+15. Bias currents at 60 % of design
+===================================
+
+The en switch of the NMOS reference and the detector mirror sat in the
+sources of the iref mirrors with 0.1 V across it, which came straight off
+their Vsg. At ss_hot the reference ran at 25 uA instead of 40, the tail at
+1.25 mA instead of 1.79 and the vpg sink at 93 uA instead of 150. The switch
+is now 40 um wide (5 mV). The tail reference was then trimmed from 224 to
+196 uA to hold the power increase under 1 mW.
+
+16. Current drawn while off
+===========================
+
+With en low the vpg replica drove current into vpg's hold switch, so the
+macro drew 255 uA at tt against the 50 uA reference alone. A head switch on
+the replica, driven by the start window, removes it.
+
+17. Varactor gates kicked by the common mode
+============================================
+
+The varactor gate nodes rose to 0.24 V at en through their coupling
+capacitors and relaxed through 8 kohm with a 16 to 40 ns time constant, so
+the frequency drifted after each start. The resistors are now 1 kohm, a
+3 ns time constant, still below the 10 kohm noise bound.
+
+18. Tune point unsettled after the bank carry
+=============================================
+
+At ss_hot the two frequency windows after the carry between codes 3 and 4
+differed by 0.0515 % after a 28 ns hold, so the point was refused. The holds
+after that carry are 12 ns longer.
+
+19. irr sample stopped at its operating point
+=============================================
+
+At ss_cold, mismatch sample 6 stopped at its transient operating point
+(timestep too small). The operating point with en low is ill-conditioned
+and gmin and source stepping failed for that draw at -40 C. A single
+1 Gohm resistor on any node made it converge, so the fault is numerical,
+not a circuit fault. irr now starts from the operating point with en high,
+which every sample reaches, and a 1 mA quadrature injection for 2 ns picks
+the mode. Sample 6 gives 40.8 dB.
+
+20. irr sample misread as unlocked
+==================================
+
+ss_hot sample 9 read I at 2.124 GHz and Q at 2.340 GHz. The tanks were
+locked at 2.33 GHz. The 8 ns injection had died while the bias was still in
+its start-up hold, the 35 to 50 ns window fell in the regrowth, and the LO
+outputs were partial pulses from which the post script dropped I cycles.
+Beside the start of entry 19, irr_post.py now fails a sample unless every
+whole cycle of every LO output crosses 0.95 vdd and 0.05 vdd, each tank's
+amplitude stays within 2 % of its mean over the window, and the two halves
+of the window agree in frequency within 500 ppm.
+
+21. LO buffer skew twice its share
+==================================
+
+A mismatch split, one stage at a time, showed the self-biased first stage
+contributing 0.57 to 0.68 deg of phase sigma, through threshold mismatch
+rather than per-instance length error, because its gate swing is small and
+its phase follows its own gm and gds. Sixteen units of the same size did not
+help, a longer stage did. The first stage is now 8 units of 0.96/1.92 um at
+L = 0.2 um, followed by two inverting stages of 8 units. The sigma of one
+buffer is 0.50 to 0.58 deg at tt.
+
+22. LO output short of the rail at ss_hot
+=========================================
+
+In a second draw of 16 samples at ss_hot (seed 7), sample 7's lo_qn peaked
+at 1.08 to 1.10 V, 95 % of the supply, with a 42 % duty cycle. The second
+stage was too slow into the output stage. It was widened from 3.2/7.6 um to
+4.8/11.2 um, and the draw passes in full.
+
+23. Pushing above the limit at tt
+=================================
+
+On the first form of the start-up fix (entry 14 before entries 15 and 27),
+the static push bench read 44.7 MHz/V at tt (code 3, vtune 0.44 V), 33.1 at
+ss_cold and 37.6 at ss_hot. The first push bench had read 8 to 28 ns after
+each step and reported about half of the static figure. The split by block
+supply (design review, section 3) puts most of it in the bias and core
+together, of opposite sign at the two codes that reach 2.44 GHz, and -9 to
+-22 MHz/V in the buffer and tap inputs. At ss_cold the swing is limited by
+voltage (the PMOS drain crest comes within 85 mV of the tail node and the
+NMOS trough falls to 0.29 V), so the amplitude follows the supply and the
+varactors turn it into frequency. With the bias currents restored
+(entry 15) and the detector bias of entry 27, the same bench reads 28.8,
+36.8, 21.3 and 27.7 MHz/V at tt, ss_cold, ss_hot and ff_cold (.ci/run of
+commit 75df53e), within the
+limit but above the 25 MHz/V target at tt and ss_cold. Which of the two
+changes moved it was not separated, and no change aimed at pushing alone
+has been made.
+
+24. Crossing times rounded in the split
 =======================================
 
-At ss_hot, code 7 and vtune 0.9 V the differential tank amplitude is only
-0.53 V peak to peak and the start takes 112 ns against the 100 ns limit. The
-likely cause, not yet simulated on its own, is a start-up gain well below
-the planned 2, because bank switch and varactor loss rise at 105 C while the
-pairs lose transconductance. More tail current or wider pairs, with bank
-switches sized for a Q above 20 at ss_hot, are left to the corner work, and
-startup_time stays in signoff/pending.
+ngspice prints a meas when result with seven digits, 0.1 ps near 0.6 us and
+1 ps beyond 1 us, which quantised a 4.5 ns span into 54 and 540 kHz steps
+and the split into steps of up to 9 MHz/V. The benches now measure spans
+with trig and targ, about 0.3 kHz resolution.
 
-13. Divider stops at the top of code 0, ss_cold (open)
-======================================================
+25. Redirection inside let
+==========================
 
-In the top bench at ss_cold, code 0 and vtune 0.2 V, div_out does not toggle
-eight times in the window, while the same chain divides at 2.58 GHz in the
-div bench at every corner, and divided a 0.25 V sine at 2.75 GHz there. The
-tank runs at 2.69 GHz at that point, so the cause lies in the taps' drive
-under the real tank waveform and is not found yet. The sequencer will step
-code 0 at this corner, so it must be found before the self-test is built.
-No row holds it yet.
+A clamp written with < and > inside let redirected the output of the
+control script to a file named after its operand. The decks use lt, gt, le
+and ge.
+
+26. vtune search short of 2.44 GHz at ff_cold
+=============================================
+
+Near vtune 0.9 V Kvco falls to about -20 MHz/V, and the secant search with
+0.05 V steps ran out of steps at code 4. The search now steps at least
+0.1 V until it brackets 2.44 GHz and then interpolates inside the bracket,
+with eight steps at most.
+
+27. Push bench waiting on the detector
+======================================
+
+The slowest bias node of the RF section was the detector's follower gate
+bias, 100 kohm into 150 fF behind a 59 and 118 kohm divider, about 35 ns at
+ss_cold, so a static reading needed 180 ns and the push bench cost 29 CPU
+minutes at tt. The gate resistors are now 20 kohm (1 % of the tank loss)
+and the divider 15 and 30 kohm, and the bench reads 40 ns after each change
+unless any of twelve bias nodes still moves.
+
+28. Forced phase misread at ss_cold
+===================================
+
+After the LO buffer change of entry 21 the mode bench gave no figure at
+ss_cold. At 12 ns, while the injection still forces the Q-leading mode, the
+code 7 run read a lead of 312.5 deg, because a Q buffer that is still
+starting missed a crossing, and the check that the run was really forced
+failed. The forced phase is now read at the tank nodes, and the figure
+after the start and after the bank step still at the buffer outputs. The
+forced phase reads -89.9 deg at ss_cold and ss_hot.
+
+29. Divider stops at ss_hot with fast passives (open)
+=====================================================
+
+At the crossed corner ss_hot_bcs (ss transistors, bcs resistors and
+capacitors, 1.14 V, 105 C) the divider stops in the whole circuit at code 0,
+2.88 GHz. The CML stage toggles with about 0.2 V of swing, since its load
+resistors are at their low extreme while its tail is set by iref, the
+converter's o1 node swings 0.44 to 0.79 V, and its output reaches only
+0.87 V in pulses of 30 % duty, which the first CMOS stage stops following
+38 ns after en. The div bench divides 3.0 GHz at the same corner and does
+not reproduce the case. A swing that tracks the load resistors is the
+candidate fix. The case is listed in signoff/pending.

@@ -13,12 +13,14 @@ sg13_lv pair, are coupled by transistors in parallel with each pair at a
 coupling ratio of 0.5. Each coupling gate is driven through a poly resistor
 into its own gate capacitance, a lag of about 55 degrees at 2.44 GHz, which
 makes the Q-leading mode unstable. Each oscillator draws its current through
-its own PMOS tail mirrored from the 50 uA reference. The PMOS pair and
-coupling gates are AC-coupled and biased from a replica, so the tail keeps
-0.23 to 0.30 V across it over the four corners. Each tank tunes with AC-coupled
-inversion-mode sg13_lv_pmos varactors and a 3-bit binary cap_cmim bank.
-Self-biased, AC-coupled inverter buffers carry the four phases to the mixer's
-gate load.
+its own PMOS tail, 1.6 mA at tt, mirrored from the 50 uA reference. The PMOS
+pair and coupling gates are AC-coupled and biased from a replica (vpg). For
+11 to 15 ns after en the replica is held off, so the gate nodes ride the
+tanks' common-mode step on their coupling capacitors instead of being kicked
+above vpg, and the tail leaves its linear region within a few nanoseconds.
+Each tank tunes with AC-coupled inversion-mode sg13_lv_pmos varactors and a
+3-bit binary cap_cmim bank. Self-biased, AC-coupled inverter buffers carry
+the four phases to the mixer's gate load, each inverting its tank node.
 
 ```
             band[2:0]  vtune
@@ -51,64 +53,109 @@ The table below lists the leaf cells.
 | peak_det | AC-coupled NMOS peak followers and a replica, switched to the pins by test_en |
 | mixer_load | two sg13_lv_nmos gates, W = 8 um, L = 0.13 um, and 20 fF of wire (bench side) |
 
+### 1.1 Pins
+
+The macro has the pins below. Digital inputs are 1.2 V CMOS levels from the chip's logic, and every level is referred to vss.
+
+| Pin | Direction | Domain | Level or range | Function |
+|---|---|---|---|---|
+| vdd | supply | | 1.14 to 1.26 V (1.20 typical) | every block |
+| vss | ground | | 0 V | every block, and substrate |
+| iref | current input | vdd | 50 uA drawn out of the pin, pin near vdd - 0.62 V | reference of every bias, a sink to vss in the chip's bias block |
+| en | input | vdd | CMOS, 0 or vdd | oscillator on; low, every block draws leakage only |
+| test_en | input | vdd | CMOS, 0 or vdd | divider and detector on, with en high |
+| band0, band1, band2 | input | vdd | CMOS, 0 or vdd | bank code, band0 the LSB; 0 is the highest band and 7 the lowest |
+| vtune | analog input | vdd | 0.2 to 0.9 V | tuning voltage from the loop filter; Kvco is negative, so the frequency falls as vtune rises |
+| lo_ip, lo_in, lo_qp, lo_qn | output | vdd | rail to rail | LO phases, I leading Q by 90 deg, each drives one mixer_load |
+| div_out | output | vdd | CMOS | I frequency over 16 with test_en high, static otherwise, drives 50 fF |
+| det_out, det_ref | analog output | vdd | 0 to vdd | detector reading, amplitude is det_out - det_ref, each drives 2 pF |
+
 ## 2 Using it
 
-Two commands cover the work:
+The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff supplies the kit's device models, the corner, temperature, supply and mismatch seed, and the netlists of the leaf cells to every bench, so the decks in `benches/` include only the parent subcircuits. `make test` also needs the Python packages and system tools that `.ci/run` installs (numpy, matplotlib, pytest, patch and make). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
+
+The commands below cover the work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole circuit at typical through the top bench, printing its figures |
-| `make test` | builds the sizing tables and the gm/ID plot, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make sim` | the whole circuit at typical through the top bench, about 8 minutes, printing each code's lines and the table of rows |
+| `make bench BENCH=tune CORNER=ss_hot` | one bench at one corner |
+| `make test` | the sizing tables and the gm/ID plot into `build/`, the unit tests, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
+| `make crossed` | the benches top, tune, loops, div and det at the four crossed corners of `studies/crossed.toml`, outside CI |
+| `make irr-seed SEED=7 CORNER=ss_hot` | image rejection over another draw of 16 mismatch samples |
+| `make push-split` | supply pushing split by block supply at tt and ss_cold (about 40 CPU minutes a run) |
+| `make startup-gain CORNER=ss_hot` | small-signal start-up gain of the core at its bias point |
+| `make doc-plots` | rewrites `doc/plots/gmid.png` |
 
-`make bench BENCH=tune CORNER=ss_hot` runs one bench at one corner, and `make tables` writes the gm/ID and delay tables into `build/tables/`. `.ci/run` installs what the checks use and calls `make test`.
-
-The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
+`.ci/run` installs what the checks use and calls `make test`. `make tables` writes the gm/ID and delay tables into `build/tables/` at the four corners.
 
 ## 3 Results
 
-The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Every figure is from the schematic with estimated wire loads, none from an extracted layout, and all come from one `signoff run signoff/powqo.toml` (the `.ci/run` of commit 9863b41, whose circuits and benches are those of this commit). Stretch rows gate nothing.
+The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Every figure is from the schematic with estimated wire loads, none from an extracted layout, and all come from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit 75df53e on a clean clone. Later commits change only documents and `signoff/pending`. Stretch rows gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lo_swing_tt, lo_swing (%) | at least 90 | 106.8 | 109.0 | 106.0 | 106.5 |
-| tune_low (GHz) | at most 2.30 | 2.168 | 2.089 | 2.090 | 2.258 |
-| tune_high (GHz) | at least 2.58 | 2.763 | 2.694 | 2.677 | 2.856 |
-| tune_overlap (MHz) | at least 0 | 35.4 | 42.6 | 32.8 | 35.3 |
-| image_rejection (dB), worst of 16 | at least 26 | 31.6 | 31.0 in 15, sample 6 stops | 28.5 in 15, sample 9 unlocked | 33.4 |
-| startup_time (ns) | at most 100 | 50.6 | 57.9 | **112.5** | 29.0 |
-| quadrature_order (deg) | 85 to 95 | 89.96 | 90.19 | 90.55 | 89.98 |
-| pushing (MHz/V) | at most 40 | 35.1 | **70.7** | 16.7 | 29.7 |
-| divider_ratio | 15.99 to 16.01 | 16.0000 | 16.0000 | 15.9997 | 15.9998 |
-| power (mW), tt only | at most 10.5 | 7.91 | | | |
-| buffer_startup (ns) | at most 100 | 44.2 | 54.0 | 98.0 | 24.6 |
-| buffer_stability (deg) | at least 45 | 68.8 | 63.3 | 68.2 | 68.9 |
-| startup_quadrature (deg), project row | 85 to 95 | 90.17 | 90.17 | 90.15 | 90.08 |
+| lo_swing_tt, lo_swing (%) | at least 90 | 105.6 | 106.9 | 102.8 | 105.1 |
+| tune_low (GHz) | at most 2.30 | 2.170 | 2.091 | 2.093 | 2.258 |
+| tune_high (GHz) | at least 2.58 | 2.766 | 2.699 | 2.680 | 2.857 |
+| tune_overlap (MHz) | at least 0 | 36.9 | 42.8 | 32.8 | 37.1 |
+| image_rejection (dB), worst of 16 | at least 26 | 36.6 | 34.9 | 35.1 | 38.0 |
+| startup_time (ns) | at most 100 | 29.3 | 32.5 | 55.9 | 20.6 |
+| quadrature_order (deg) | 85 to 95 | 90.08 | 89.99 | 89.98 | 89.94 |
+| pushing (MHz/V) | at most 40 | 28.8 | 36.8 | 21.3 | 27.7 |
+| divider_ratio | 15.99 to 16.01 | 16.0000 | 16.0000 | 15.9997 | 16.0000 |
+| power (mW), tt only | at most 10.5 | 9.75 | | | |
+| buffer_startup (ns) | at most 100 | 24.9 | 28.6 | 49.4 | 17.2 |
+| buffer_stability (deg) | at least 45 | 61.9 | 57.3 | 60.2 | 64.8 |
+| startup_quadrature (deg), project row | 85 to 95 | 89.95 | 89.88 | 89.92 | 90.18 |
+| divider_ratio_top, project row | 15.99 to 16.01 | 15.9997 | 15.9998 | 15.9994 | 16.0005 |
+| divider_range (GHz), project row | at least 3.0 | 3.2 | 3.0 | 3.2 | 3.2 |
 | dead_tank, project row | at most 0 | 0 | 0 | 0 | 0 |
-| detector_error (%), stretch | at most 15 | -73.1 | not read | not read | -79.4 |
+| detector_error (%), stretch | at most 15 | not read | not read | not read | not read |
 | phase_noise, stretch | at most -112 dBc/Hz | not built | | | |
 | model_frequency, sequencer rows | | not built | | | |
 
-Figures in bold miss their limit and stand in `signoff/pending`. Power at ss_cold, ss_hot and ff_cold is 6.54, 6.48 and 9.52 mW. At ss_cold sample 6 of image_rejection stops at its operating point, and at ss_hot sample 9 the I and Q tanks run apart (2.124 and 2.340 GHz), so neither gives a figure and the row stays open at both corners.
+Every locked row that is built is met at the four corners. Power at ss_cold, ss_hot and ff_cold is 8.05, 7.98 and 11.53 mW, and the 9.5 mW design target at tt is missed by 0.25 mW. The tail keeps 0.24 to 0.40 V 20 ns after en and 0.28 to 0.36 V in steady oscillation (top). Image rejection keeps 2.9 dB or more over the 32 dB design target at every corner, and pushing meets the 25 MHz/V target only at ss_hot. A second draw of 16 samples at ss_hot (`make irr-seed SEED=7 CORNER=ss_hot` on commit 75df53e) gave a figure in every sample, the worst 35.8 dB.
 
-## 4 Benches
+The LO swing reads above 100 % of the supply because each output rings 30 to 50 mV beyond both rails at its edges, where the last stage's input edge couples into the mixer gates through its gate-drain capacitance. The figure is the smallest peak-to-peak swing of any LO output in any single tank cycle between 92 and 112 ns of the run, where en rises at 1 ns.
 
-Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the same sign-off run, with eight runs side by side on eight cores, against the CPU budget of the plan. Every bench but loops and div is over its budget. The RF section holds about 450 PSP transistors, and a Newton iteration of it took 3.7 ms (ngspice rusage at tt), so a 2.5 GHz run at 10 ps steps costs 1.1 to 2.5 s of CPU for every nanosecond simulated.
+The 10 ps trapezoidal step reads the oscillation frequency about 0.19 % low against a 5 ps step (measured on the first cut at tt, code 0), so tune_high is read pessimistically and tune_low optimistically by about that much.
 
-| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | Budget |
-|---|---|---|---|---|---|---|
-| top | whole macro from en, codes 0 and 7, 135 ns each | 12.3 min | 10.5 | 10.3 | 15.5 | 8 min |
-| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 7.6 min | 5.3 | 4.9 | 10.4 | 3 min |
-| tune | RF section, 8 codes at both vtune ends, 660 ns a ladder | 32.3 min | 24.7 | 24.0 | 49.1 | 3 min |
-| irr | RF section at code 3, one sample (16 a corner) | 1.3 min | 0.8 | 0.8 | 1.8 | 1 min |
-| push | RF section, two ladders, then supply steps at each code that reaches 2.44 GHz | 18.1 min | 13.5 | 12.2 | 34.5 | 3 min |
-| div | two taps and div16 from a 2.58 GHz source, and a dead-tank run | 0.5 min | 0.4 | 0.3 | 0.6 | 1 min |
-| loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | under 1 s | 0.2 min |
-| det | RF section at three reference currents | 4.6 min | 3.5 | 3.2 | 7.4 | 2 min |
+## 4 Crossed corners
 
-The whole `.ci/run` of commit 9863b41 took 69.5 minutes on eight cores (382 minutes of CPU), against an aim of 30 minutes, and the spec check took 4100 s of it.
+Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossed` (configuration `studies/crossed.toml`). The table gives the figures, all from the schematic. top, loops and div ran on the circuits of commit 75df53e, except top and div at ss_hot_bcs, which ran on commit ff49fba, before the detector's bias resistors were lowered. tune and det ran on commit f02a47f, before the LO buffer and tap changes, which moved the band edges at the locked corners by less than 5 MHz.
 
-The integration method is trapezoidal with a 10 ps step. Against a 5 ps trapezoidal run it reads the oscillation frequency 0.19 % low (2.8054 against 2.8107 GHz at tt, code 0), so tune_high is read pessimistically and tune_low optimistically by about that much.
+| Figure | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| process, res and cap, vdd, temp | ss, wcs, 1.26 V, -40 C | ff, bcs, 1.14 V, 105 C | ss, bcs, 1.14 V, 105 C | ff, wcs, 1.26 V, -40 C |
+| tune_low, tune_high (GHz) | 2.091, 2.697 | 2.264, 2.832 | 2.276, 2.882 | 2.080, 2.662 |
+| tune_overlap (MHz) | 41.2 | 16.6 | 39.2 | 31.0 |
+| startup_time (ns) | 26.7 | 32.1 | 38.1 (code 7) | 25.9 |
+| lo_swing (%) | 107.0 | 103.9 | 103.7 | 104.9 |
+| divider ratio at codes 0 and 7 | 16.0006, 16.0001 | 16.0002, 15.9999 | stops at code 0, 15.9999 at code 7 | 16.0001, 15.9998 |
+| div f_max (GHz) | 3.2 | 3.2 | 3.0 | 3.2 |
+| buffer_stability (deg) | 58.0 | 67.1 | not run | 64.9 |
+| power (mW) | 10.39 | 9.47 | no figure, as the run stopped | 11.21 |
 
-## 5 Open items
+The divider stops at ss_hot_bcs, code 0 (2.88 GHz), where the CML stage's load resistors are at their low extreme and its output swings about 0.2 V. The div bench divides 3.0 GHz at that corner, so it does not reproduce the case yet, and the case stands in `signoff/pending`. Every other figure holds its limit. det gives no error_pct at the crossed corners either.
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog, the datasheet, and the faults that come with those parts. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py`.
+## 5 Benches
+
+Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit 75df53e, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The lone figure is the same bench at tt run alone on one thread, where it was measured. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3, which ran top 1.28 times faster with the same figures.
+
+| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | Alone, tt | Budget |
+|---|---|---|---|---|---|---|---|
+| top | whole macro from en, codes 0 and 7, 112 ns each | 11.9 min | 11.8 | 10.9 | 12.6 | 7.7 | 5 |
+| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.8 | 3.8 | 3.4 | 3.9 | 3.0 | 3 |
+| tune | RF section, one ladder over 8 codes and both vtune ends | 16.8 | 15.2 | 14.2 | 17.6 | 9.1 | 8 |
+| irr | RF section at code 3, one sample, mean of 16 | 0.63 | 0.67 | 0.60 | 0.50 | | 0.6 |
+| push | RF section, codes that reach 2.44 GHz, 40 ns settles | 12.0 | 10.8 | 5.8 | 15.0 | | 5 |
+| div | taps and div16 from a tank model, three frequencies and a dead tank | 0.85 | 0.68 | 0.82 | 0.92 | | 1 |
+| loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | 1 s | | 0.2 |
+| det | RF section at three reference currents | 3.7 | 3.4 | 2.9 | 3.8 | 2.8 | 2 |
+
+The whole `.ci/run` of commit 75df53e took 35.2 minutes on eight cores and 213 minutes of CPU, against the aim of 30 minutes (the first cut took 69.5 and 382), and the spec check took 2034 s of it. top, tune, push and det are still over their budgets.
+
+## 6 Open items
+
+`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. It also lists the crossed-corner divider case. Outside the rows, three design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, and four benches are over their CPU budget. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
