@@ -123,13 +123,13 @@ The 10 ps trapezoidal step reads the oscillation frequency about 0.19 % low agai
 
 ## 4 Crossed corners
 
-Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossed` (configuration `studies/crossed.toml`). The table gives the figures, all from the schematic. top, loops and div ran on the circuits of commit 75df53e, except top and div at ss_hot_bcs, which ran on commit ff49fba, before the detector's bias resistors were lowered. tune and det ran on commit f02a47f, before the LO buffer and tap changes, which moved the band edges at the locked corners by less than 5 MHz.
+Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossed` (configuration `studies/crossed.toml`). The table gives the figures, all from the schematic. Every bench ran on the circuits of commit 75df53e, except top and div at ss_hot_bcs, which ran on commit ff49fba, before the detector's bias resistors were lowered.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
 | process, res and cap, vdd, temp | ss, wcs, 1.26 V, -40 C | ff, bcs, 1.14 V, 105 C | ss, bcs, 1.14 V, 105 C | ff, wcs, 1.26 V, -40 C |
-| tune_low, tune_high (GHz) | 2.091, 2.697 | 2.264, 2.832 | 2.276, 2.882 | 2.080, 2.662 |
-| tune_overlap (MHz) | 41.2 | 16.6 | 39.2 | 31.0 |
+| tune_low, tune_high (GHz) | 2.090, 2.695 | 2.264, 2.831 | 2.275, 2.879 | 2.078, 2.658 |
+| tune_overlap (MHz) | 41.2 | 16.8 | 39.1 | 31.5 |
 | startup_time (ns) | 26.7 | 32.1 | 38.1 (code 7) | 25.9 |
 | lo_swing (%) | 107.0 | 103.9 | 103.7 | 104.9 |
 | divider ratio at codes 0 and 7 | 16.0006, 16.0001 | 16.0002, 15.9999 | stops at code 0, 15.9999 at code 7 | 16.0001, 15.9998 |
