@@ -44,6 +44,9 @@ Cref    det_ref 0   2p
 * ---------------------------------------------------------------------------
 * Gaussian, 50 ps steps, sized in the control section from the tank's own
 * input-referred noise current, so the start does not rest on round-off.
+* Each noise step is a breakpoint that costs three extra time points, so the
+* noise is set to zero, with one step of 1 s, 30 ns after en. That moved t90
+* by 0.5 ns at ss_hot and by less than 0.1 ns at tt.
 Inzi    xdut.xrf.ip  xdut.xrf.in  dc 0 trrandom(2 50p 0 {sig} 0)
 Inzq    xdut.xrf.qp  xdut.xrf.qn  dc 0 trrandom(2 50p 0 {sig} 0)
 Iac     xdut.xrf.ip  xdut.xrf.in  dc 0 ac 1
@@ -90,7 +93,12 @@ foreach code 0 7
   reset
 
   save v(xdut.xrf.ip) v(xdut.xrf.in) v(xdut.xrf.qp) v(xdut.xrf.qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(div_out) v(en) i(Vdd) v(xdut.xrf.xcore.xi.t)
+  stop when time > 31n
   tran 10p 112n
+  alter @inzi[trrandom] = [ 2 1 0 0 0 ]
+  alter @inzq[trrandom] = [ 2 1 0 0 0 ]
+  delete all
+  resume
   let vsup = $vs
   let vtank = v(xdut.xrf.ip) - v(xdut.xrf.in)
   let vloi = v(lo_ip) - v(lo_in)

@@ -3,12 +3,12 @@ POWQO tune: band edges and code overlap
 * tune.sp  frequency of every bank code at both vtune ends
 * ---------------------------------------------------------------------------
 * One run from en: codes 0 to 7 at vtune 0.2 V, then vtune to 0.9 V and
-* codes 7 to 0. A point counts only once its last two 10 ns windows agree
-* within 0.05 %.
+* codes 7 to 0. A point counts only once the two halves of its last 10 ns
+* agree within 0.05 %.
 
 .include ../spice/qvco_rf.spice
 
-.param hold=28n t0=40n tv=20n tc=12n
+.param hold=16n t0=40n tv=20n tc=12n
 .param ts={t0 + 8*hold + tc}
 .param tb={ts + tv}
 
@@ -70,14 +70,15 @@ Ikick   xdut.ip xdut.in pulse(0 100u 2n 50p 50p 300p 1)
 .control
 set num_threads=1
 save v(xdut.ip) v(xdut.in)
-tran 10p 533n
+tran 10p 341n
 let vtank = v(xdut.ip) - v(xdut.in)
 
-* frequency at the end of each hold from two 10 ns windows of 18 periods,
-* 18 being the most that fit after the first crossing at 2.0 GHz. The hold
-* times must match the .param line.
+* frequency at the end of each hold from two 5 ns windows of 9 periods,
+* 9 being the most that fit after the first crossing at 2.0 GHz. Spans are
+* measured as spans, so the seven digits of a measured instant do not
+* quantise them. The hold times must match the .param line.
 let t0 = 40n
-let hold = 28n
+let hold = 16n
 let tc = 12n
 let tb = t0 + 8*hold + tc + 20n
 let ftop = vector(8)*0
@@ -97,19 +98,19 @@ while k < 16
       let tend = tend + tc
     end
   end
-  let from1 = tend - 20n
-  let from2 = tend - 10n
-  let w1 = -1
-  let w2 = -1
+  let from1 = tend - 10n
+  let from2 = tend - 5n
   let n1 = -1
   let n2 = -1
-  meas tran w1 when vtank=0 rise=1 from=$&from1
-  meas tran n1 when vtank=0 rise=19 from=$&from1
-  meas tran w2 when vtank=0 rise=1 from=$&from2
-  meas tran n2 when vtank=0 rise=19 from=$&from2
-  if (w1 > 0) & (n1 > w1) & (n1 < from2) & (w2 > 0) & (n2 > w2) & (n2 < tend)
-    let fa = 18/(n1 - w1)/1e9
-    let fb = 18/(n2 - w2)/1e9
+  let span1 = -1
+  let span2 = -1
+  meas tran n1 when vtank=0 rise=10 from=$&from1
+  meas tran n2 when vtank=0 rise=10 from=$&from2
+  meas tran span1 trig vtank val=0 rise=1 td=$&from1 targ vtank val=0 rise=10 td=$&from1
+  meas tran span2 trig vtank val=0 rise=1 td=$&from2 targ vtank val=0 rise=10 td=$&from2
+  if (span1 > 0) & (n1 < from2) & (span2 > 0) & (n2 > 0) & (n2 < tend)
+    let fa = 9/span1/1e9
+    let fb = 9/span2/1e9
     let drift = 100*abs(fb - fa)/fb
     echo "point $&k code $&code: $&fb GHz, windows differ by $&drift %"
     if drift < 0.05
