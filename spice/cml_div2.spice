@@ -10,6 +10,13 @@
 * would pass. At 4:1 the sense pairs get a fifth of the tail, and the ring
 * is static or runs below 0.95 GHz. Each side still carries the whole tail
 * when the clocks are driven rail to rail.
+*
+* At ss and 105 C the clock crossings pull each tail node down to 0.09 V
+* through the narrow sense side, and a tail averages about 150 of its
+* 280 uA. With 1.34 kohm loads (bcs) the differential swing fell to 0.18 V
+* peak to peak and the converter lost the clock (doc/failures.rst, entry
+* 29). The loads and the tail capacitors were raised rather than the
+* current, which would cost power and speed up the dead-tank ring.
 
 .subckt cml_div2 ckp ckn outp outn ncml vdd vss
 
@@ -18,7 +25,7 @@
 * ---------------------------------------------------------------------------
 * tail
 XMmt    mt  ncml  vss  vss         sg13_lv_nmos  w=7u  l=0.5u  ng=7  m=4      $ 4 x 7 units of ncml, 0.28 mA
-XCmt    mt    vss   cap_cmim  w=6u  l=6u                             $ 54 fF, carries the tail through clock crossings
+XCmt    mt    vss   cap_cmim  w=12u  l=12u                           $ 0.22 pF, holds the tail node through clock crossings
 
 * clock pair
 XMmcs   ms  ckp  mt  vss           sg13_lv_nmos  w=0.5u  l=0.13u  m=4         $ sense side, 0.28 mA from a 1 V clock
@@ -33,21 +40,21 @@ XMmhn   mn  mp  mh  vss            sg13_lv_nmos  w=2u  l=0.13u  m=4           $ 
 XMmhp   mp  mn  mh  vss            sg13_lv_nmos  w=2u  l=0.13u  m=4
 
 * loads
-XRm1    vdd   mp1   vss  rppd  w=1u  l=1.15u  b=0                     $ 4 units in series, 1.43 kohm
-XRm2    mp1   mp2   vss  rppd  w=1u  l=1.15u  b=0
-XRm3    mp2   mp3   vss  rppd  w=1u  l=1.15u  b=0
-XRm4    mp3   mp    vss  rppd  w=1u  l=1.15u  b=0
-XRm5    vdd   mn1   vss  rppd  w=1u  l=1.15u  b=0
-XRm6    mn1   mn2   vss  rppd  w=1u  l=1.15u  b=0
-XRm7    mn2   mn3   vss  rppd  w=1u  l=1.15u  b=0
-XRm8    mn3   mn    vss  rppd  w=1u  l=1.15u  b=0
+XRm1    vdd   mp1   vss  rppd  w=1u  l=1.38u  b=0                     $ 4 units in series, 1.70 kohm, 1.56 at bcs and 105 C
+XRm2    mp1   mp2   vss  rppd  w=1u  l=1.38u  b=0
+XRm3    mp2   mp3   vss  rppd  w=1u  l=1.38u  b=0
+XRm4    mp3   mp    vss  rppd  w=1u  l=1.38u  b=0
+XRm5    vdd   mn1   vss  rppd  w=1u  l=1.38u  b=0
+XRm6    mn1   mn2   vss  rppd  w=1u  l=1.38u  b=0
+XRm7    mn2   mn3   vss  rppd  w=1u  l=1.38u  b=0
+XRm8    mn3   mn    vss  rppd  w=1u  l=1.38u  b=0
 
 * ---------------------------------------------------------------------------
 * slave latch, transparent with ckn high
 * ---------------------------------------------------------------------------
 * tail
 XMst    st  ncml  vss  vss         sg13_lv_nmos  w=7u  l=0.5u  ng=7  m=4      $ 4 x 7 units of ncml, 0.28 mA
-XCst    st    vss   cap_cmim  w=6u  l=6u                             $ 54 fF, carries the tail through clock crossings
+XCst    st    vss   cap_cmim  w=12u  l=12u                           $ 0.22 pF, holds the tail node through clock crossings
 
 * clock pair
 XMscs   ss  ckn  st  vss           sg13_lv_nmos  w=0.5u  l=0.13u  m=4         $ sense side, 0.28 mA from a 1 V clock
@@ -62,14 +69,14 @@ XMshn   outn  outp  sh  vss        sg13_lv_nmos  w=2u  l=0.13u  m=4           $ 
 XMshp   outp  outn  sh  vss        sg13_lv_nmos  w=2u  l=0.13u  m=4
 
 * loads
-XRs1    vdd   op1   vss  rppd  w=1u  l=1.15u  b=0                     $ 4 units in series, 1.43 kohm
-XRs2    op1   op2   vss  rppd  w=1u  l=1.15u  b=0
-XRs3    op2   op3   vss  rppd  w=1u  l=1.15u  b=0
-XRs4    op3   outp  vss  rppd  w=1u  l=1.15u  b=0
-XRs5    vdd   on1   vss  rppd  w=1u  l=1.15u  b=0
-XRs6    on1   on2   vss  rppd  w=1u  l=1.15u  b=0
-XRs7    on2   on3   vss  rppd  w=1u  l=1.15u  b=0
-XRs8    on3   outn  vss  rppd  w=1u  l=1.15u  b=0
+XRs1    vdd   op1   vss  rppd  w=1u  l=1.38u  b=0                     $ 4 units in series, 1.70 kohm, 1.56 at bcs and 105 C
+XRs2    op1   op2   vss  rppd  w=1u  l=1.38u  b=0
+XRs3    op2   op3   vss  rppd  w=1u  l=1.38u  b=0
+XRs4    op3   outp  vss  rppd  w=1u  l=1.38u  b=0
+XRs5    vdd   on1   vss  rppd  w=1u  l=1.38u  b=0
+XRs6    on1   on2   vss  rppd  w=1u  l=1.38u  b=0
+XRs7    on2   on3   vss  rppd  w=1u  l=1.38u  b=0
+XRs8    on3   outn  vss  rppd  w=1u  l=1.38u  b=0
 
 * ---------------------------------------------------------------------------
 * wire loads
