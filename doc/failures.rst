@@ -286,15 +286,55 @@ failed. The forced phase is now read at the tank nodes, and the figure
 after the start and after the bank step still at the buffer outputs. The
 forced phase reads -89.9 deg at ss_cold and ss_hot.
 
-29. Divider stops at ss_hot with fast passives (open)
-=====================================================
+29. Divider stops at ss_hot with fast passives
+==============================================
 
 At the crossed corner ss_hot_bcs (ss transistors, bcs resistors and
-capacitors, 1.14 V, 105 C) the divider stops in the whole circuit at code 0,
-2.88 GHz. The CML stage toggles with about 0.2 V of swing, since its load
-resistors are at their low extreme while its tail is set by iref, the
-converter's o1 node swings 0.44 to 0.79 V, and its output reaches only
-0.87 V in pulses of 30 % duty, which the first CMOS stage stops following
-38 ns after en. The div bench divides 3.0 GHz at the same corner and does
-not reproduce the case. A swing that tracks the load resistors is the
-candidate fix. The case is listed in signoff/pending.
+capacitors, 1.14 V, 105 C) the divider stopped in the whole circuit at code
+0, 2.88 GHz. The CML stage's differential swing was 0.18 V peak to peak,
+the converter's o1 node swung 0.44 to 0.79 V, and its output gave 0.87 V
+pulses of 30 % duty, which the first CMOS stage stopped following 38 ns
+after en.
+
+The div bench divided 3.0 GHz there for two reasons of its own. It picked
+the tank by temperature and supply alone, so this corner got ss_hot's
+0.520 V amplitude where top measured 0.631 V. And it held the tank's
+common mode at a clean 0.48 V, while in the macro the pair's current pulses
+move it by 45 mV peak to peak at twice the frequency. That ripple brought
+the taps' duty cycles from 54 to 51 % and shortened the overlap of the CML
+clocks, and the CML's differential swing fell from 0.23 to 0.16 V peak to
+peak (bench at 2.88 GHz with 0.631 V, without and with the ripple). The
+ncml bias (0.458 V, settled 10 ns after en in top) and the supply were the
+same in both. The bench now takes every corner's tank, common-mode ripple
+included, from a top run at code 0 (crossed corners through their params
+in studies/crossed.toml), and reads the ratio from 25 ns, since the taps'
+bias and the chain's delay settle for about 25 ns after its drive starts
+at full swing. With the old CML stage it gave f_max 2.58 GHz at ss_hot_bcs,
+as 3.0 GHz did not divide. The locked corners' amplitudes it used were 5 to
+10 % low as well (ss_hot 0.520 V against 0.576 V in top).
+
+The cause in the circuit: at ss and 105 C each CML tail averaged about 150
+of its 280 uA, because the clock crossings, through the narrow sense side of
+the 4:1 clock pair, pulled the tail node down to 0.09 V, and with the loads
+at bcs (1.34 kohm at 105 C) the swing was too small for the converter.
+Wider tails with the same current did not help, and wider clock pairs
+loaded the taps and were worse. The loads are now four units of
+l = 1.38 um (1.70 kohm, 1.56 kohm at bcs and 105 C) and the tail
+capacitors 0.22 pF instead of 54 fF, which hold the tail node through the
+crossings. More current was not used, since it costs power and speeds up
+the dead-tank ring, and the 4:1 clock pairs were kept. A tail that tracks
+the load resistor would hold the swing against their 10 % only, not against
+the starved tail.
+
+After the change top divides at ss_hot_bcs, with div_ratio_worst 15.9998
+and 8.11 mW (signoff sim studies/crossed.toml div top --corner ss_hot_bcs
+--samples 0), and at tt and ss_cold with 15.9994 and 15.9999, 9.75 and
+8.05 mW, and t90 29.3 and 32.5 ns. div gives f_max 3.2,
+3.0, 3.0 and 3.2 GHz at tt, ss_cold, ss_hot and ff_cold, 3.2 at ss_cold_hv,
+ff_hot_lv and ff_cold_wcs and 3.0 at ss_hot_bcs, ratio 16.0000 within
+0.0002, and dead_in_band 0 everywhere. The dead tank's ring now reads at
+most 1.29 GHz in a count window (ff_hot_lv), against 1.66 GHz with the old
+loads in the old bench, and at ss_hot_bcs it runs at 0.98 GHz where it was
+static. Not done: a converter whose o1 level is tied to its inverter's
+trip, so that its duty no longer rests on the CML swing; at ss_hot and
+3.2 GHz its output still falls to 27 % pulses.

@@ -123,7 +123,7 @@ The 10 ps trapezoidal step reads the oscillation frequency about 0.19 % low agai
 
 ## 4 Crossed corners
 
-Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossed` (configuration `studies/crossed.toml`). The table gives the figures, all from the schematic. Every bench ran on the circuits of commit 75df53e, except top and div at ss_hot_bcs, which ran on commit ff49fba, before the detector's bias resistors were lowered.
+Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossed` (configuration `studies/crossed.toml`). The table gives the figures, all from the schematic. Every bench ran on the circuits of commit 75df53e, except top at ss_hot_bcs, which ran on commit ff49fba, before the detector's bias resistors were lowered, and the divider figures (divider ratio, div f_max) with the power at ss_hot_bcs, which ran on commit 07b2520, after the CML divider change of `doc/failures.rst` entry 29.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
@@ -132,12 +132,12 @@ Each block's bench was run once outside CI at the crossings that the specificati
 | tune_overlap (MHz) | 41.2 | 16.8 | 39.1 | 31.5 |
 | startup_time (ns) | 26.7 | 32.1 | 38.1 (code 7) | 25.9 |
 | lo_swing (%) | 107.0 | 103.9 | 103.7 | 104.9 |
-| divider ratio at codes 0 and 7 | 16.0006, 16.0001 | 16.0002, 15.9999 | stops at code 0, 15.9999 at code 7 | 16.0001, 15.9998 |
+| divider ratio at codes 0 and 7 | 16.0006, 16.0001 | 16.0002, 15.9999 | 15.9998, 16.0000 | 16.0001, 15.9998 |
 | div f_max (GHz) | 3.2 | 3.2 | 3.0 | 3.2 |
 | buffer_stability (deg) | 58.0 | 67.1 | not run | 64.9 |
-| power (mW) | 10.39 | 9.47 | no figure, as the run stopped | 11.21 |
+| power (mW) | 10.39 | 9.47 | 8.11 | 11.21 |
 
-The divider stops at ss_hot_bcs, code 0 (2.88 GHz), where the CML stage's load resistors are at their low extreme and its output swings about 0.2 V. The div bench divides 3.0 GHz at that corner, so it does not reproduce the case yet, and the case stands in `signoff/pending`. Every other figure holds its limit. det gives no error_pct at the crossed corners either.
+On commit ff49fba the divider stopped at ss_hot_bcs, code 0 (2.88 GHz): each CML tail ran at about half its current and, with the load resistors at their low extreme, the CML swing was too small for the converter. The div bench then divided 3.0 GHz there, as it drove the taps with ss_hot's tank and without the tank's common-mode ripple. It now takes each corner's tank from top, the crossed corners' through their params in `studies/crossed.toml`, and with the old CML stage it gives f_max 2.58 GHz at ss_hot_bcs. With the CML stage's larger loads and tail capacitors (commit 07b2520) the ss_hot_bcs figures above come from `signoff sim studies/crossed.toml div top --corner ss_hot_bcs --samples 0 --out build/xd1`, and the div f_max of the other three crossed corners from `signoff sim studies/crossed.toml div --corner NAME --samples 0`, all from the schematic. Every figure holds its limit. det gives no error_pct at the crossed corners either.
 
 ## 5 Benches
 
@@ -158,4 +158,4 @@ The whole `.ci/run` of commit 75df53e took 35.2 minutes on eight cores and 213 m
 
 ## 6 Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. It also lists the crossed-corner divider case. Outside the rows, three design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, and four benches are over their CPU budget. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
+`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. Outside the rows, three design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, and four benches are over their CPU budget. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
