@@ -123,21 +123,21 @@ The 10 ps trapezoidal step reads the oscillation frequency about 0.19 % low agai
 
 ## 4 Crossed corners
 
-Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossed` (configuration `studies/crossed.toml`). The table gives the figures, all from the schematic. Every bench ran on the circuits of commit 75df53e, except top at ss_hot_bcs, which ran on commit ff49fba, before the detector's bias resistors were lowered, and the divider figures (divider ratio, div f_max) with the power at ss_hot_bcs, which ran on commit 07b2520, after the CML divider change of `doc/failures.rst` entry 29.
+Each block's bench was run once outside CI at the crossings that the specification's ranges allow, with `make crossed` (configuration `studies/crossed.toml`). The table gives the figures, all from the schematic. top, div and loops ran on the present circuits (top at ss_hot_bcs and div on commit 07b2520, top at the other three and loops at ss_hot_bcs on commit 27a2a1c), and tune on commit 75df53e. The only circuit change since 75df53e that tune sees is in the CML stages that load the taps (larger loads and tail capacitors), whose tails are off there.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
 | process, res and cap, vdd, temp | ss, wcs, 1.26 V, -40 C | ff, bcs, 1.14 V, 105 C | ss, bcs, 1.14 V, 105 C | ff, wcs, 1.26 V, -40 C |
 | tune_low, tune_high (GHz) | 2.090, 2.695 | 2.264, 2.831 | 2.275, 2.879 | 2.078, 2.658 |
 | tune_overlap (MHz) | 41.2 | 16.8 | 39.1 | 31.5 |
-| startup_time (ns) | 26.7 | 32.1 | 38.1 (code 7) | 25.9 |
-| lo_swing (%) | 107.0 | 103.9 | 103.7 | 104.9 |
-| divider ratio at codes 0 and 7 | 16.0006, 16.0001 | 16.0002, 15.9999 | 15.9998, 16.0000 | 16.0001, 15.9998 |
+| startup_time (ns) | 26.7 | 32.1 | 38.6 | 25.9 |
+| lo_swing (%) | 107.0 | 103.8 | 103.6 | 104.9 |
+| divider ratio at codes 0 and 7 | 16.0000, 16.0000 | 16.0000, 16.0000 | 15.9998, 16.0000 | 15.9999, 16.0000 |
 | div f_max (GHz) | 3.2 | 3.2 | 3.0 | 3.2 |
-| buffer_stability (deg) | 58.0 | 67.1 | not run | 64.9 |
-| power (mW) | 10.39 | 9.47 | 8.11 | 11.21 |
+| buffer_stability (deg) | 58.0 | 67.1 | 60.9 | 64.9 |
+| power (mW) | 10.39 | 9.48 | 8.11 | 11.21 |
 
-On commit ff49fba the divider stopped at ss_hot_bcs, code 0 (2.88 GHz): each CML tail ran at about half its current and, with the load resistors at their low extreme, the CML swing was too small for the converter. The div bench then divided 3.0 GHz there, as it drove the taps with ss_hot's tank and without the tank's common-mode ripple. It now takes each corner's tank from top, the crossed corners' through their params in `studies/crossed.toml`, and with the old CML stage it gives f_max 2.58 GHz at ss_hot_bcs. With the CML stage's larger loads and tail capacitors (commit 07b2520) the ss_hot_bcs figures above come from `signoff sim studies/crossed.toml div top --corner ss_hot_bcs --samples 0 --out build/xd1`, and the div f_max of the other three crossed corners from `signoff sim studies/crossed.toml div --corner NAME --samples 0`, all from the schematic. Every figure holds its limit. det gives no error_pct at the crossed corners either.
+Before commit 07b2520 the divider stopped at ss_hot_bcs, code 0 (2.88 GHz). Each CML tail ran at about half its current there and, with the load resistors at their low extreme, the CML swing was too small for the converter. The div bench then still divided 3.0 GHz, because it drove the taps with ss_hot's tank and without the tank's common-mode ripple. It now takes each corner's tank from top, the crossed corners' through their params in `studies/crossed.toml`, and with the old CML stage it gives f_max 2.58 GHz at ss_hot_bcs. The CML stage now has larger loads and tail capacitors (`doc/failures.rst`, entry 29). Every figure holds its limit. det gives no error_pct at the crossed corners.
 
 ## 5 Benches
 
