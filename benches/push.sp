@@ -522,7 +522,7 @@ while n < 60
         let vt = va + ga*(vb - va)/(ga - gb)
       end
     else
-      * still above 2.44 GHz where the curve is flat: go to the bottom end
+      * still above 2.44 GHz, so step on, straight to the bottom end once flat
       if (hb = 0) & (nv > 1)
         if flat > 0
           let vt = 0.9

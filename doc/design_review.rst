@@ -139,13 +139,15 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - The push bench read 8 to 28 ns after each step, about half the
        static pushing.
      - critical
-     - push reads 40 ns after each change, five time constants of the
-       slowest bias node once the detector bias was made fast, and repeats a
-       reading while the frequency or any of twelve bias nodes still moves.
-       vtune is searched to within 3 MHz of 2.44 GHz and a reading more than
-       10 MHz off gives no figure. At tt a reading 180 ns after each change
-       gives the same figure within 0.1 MHz/V.
-     - pushing (push) at four corners, .ci/run of commit 75df53e
+     - push reads the stepped frequency 40 ns after each supply step, five
+       time constants of the slowest bias node once the detector bias was
+       made fast, takes the base reading in place after the vtune search,
+       and repeats either reading while the frequency or any of twelve bias
+       nodes still moves. vtune is searched to within 1 MHz of 2.44 GHz, and
+       a base more than 10 MHz off is searched again. At tt a reading 180 ns
+       after each change gave the same figure within 0.1 MHz/V.
+     - pushing (push) at four corners, .ci/run of commit 75df53e, and the
+       present deck outside CI at four corners (doc/failures.rst, entry 30)
    * - R15
      - The divider stopped at the top of code 0 at ss_cold, while the div
        bench divided a weaker sine there.
@@ -172,8 +174,9 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - Bench cost left no room for the rest of the work.
      - major
      - reltol 1e-3, one tune ladder with 10 ns windows, a push bench that
-       pays one start-up, shorter mode and det runs, fast bias nodes. The
-       CPU of each bench is in the README.
+       pays one start-up and searches vtune from the top end of each code,
+       shorter mode and det runs, fast bias nodes. The CPU of each bench is
+       in the README.
      - CI wall time and bench CPU, .ci/run of commit 75df53e
    * - R18
      - The counter clock was bounded below the fastest div_out.

@@ -298,3 +298,62 @@ converter's o1 node swings 0.44 to 0.79 V, and its output reaches only
 38 ns after en. The div bench divides 3.0 GHz at the same corner and does
 not reproduce the case. A swing that tracks the load resistors is the
 candidate fix. The case is listed in signoff/pending.
+
+30. Push bench over its CPU budget
+==================================
+
+The push bench simulated 520 ns at tt and 620 ns at ff_cold, about twice
+its budget, and most of it went to the vtune search. The search started a
+lower code at its bottom end, where Kvco is a tenth of its value near
+0.2 V, and took five to eight readings of 25 ns. A code is now searched
+from its top end, whose frequency phase 1 has read or is interpolated from
+the codes read, with a first step at -300 MHz/V and then secant steps held
+inside the bracket by false position with the Illinois halving. Phase 1
+places its readings by the 65 MHz code spacing, and a lower code is read
+first at its bottom end only when that end is guessed to lie above
+2.44 GHz. A search reading waits 8 ns, counts 10 periods, keeps the 1 MHz
+drift check and is carried forward by 1.5 times its drift. The base is
+read in place after the search and must drift less than 10 kHz, while the
+stepped reading still waits 40 ns and keeps the 50 kHz limit.
+
+The first form of the change accepted the base at the stepped reading's
+50 kHz limit. At ff_cold that let a base 14 to 24 ns after a vtune step
+drift by 41 kHz, worth about 1 MHz/V of the figure, so the base now has
+its own limit.
+
+The figure also depends on where the search lands. At ff_cold, code 4
+meets 2.44 GHz on the knee of its tuning curve, where its pushing rises by
+about 1 MHz/V for each MHz of base frequency. The earlier bench, with a
+3 MHz aim, landed 1.5 MHz low and read 27.7 MHz/V, and a copy of the
+present deck held at the same vtune (0.4906 V) read 27.6 MHz/V. The aim is
+now 1 MHz. Code 2 at ss_cold shows the same trend. The table gives the runs of
+the present deck beside those of the .ci/run of commit 75df53e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - Corner
+     - Simulated ns
+     - Readings
+     - Pushing per code (MHz/V), earlier bench in brackets
+   * - tt
+     - 255 (520)
+     - 11 (15)
+     - code 4 -18.7 (-18.9), code 3 28.9 (28.8)
+   * - ss_cold
+     - 302 (470)
+     - 15 (13)
+     - code 3 -36.7 (-36.8), code 2 5.7 (5.0)
+   * - ss_hot
+     - 195 (270)
+     - 9 (7)
+     - code 2 21.1 (21.3)
+   * - ff_cold
+     - 319 (620)
+     - 16 (19)
+     - code 5 0.8 (1.5), code 4 29.7 (27.7)
+
+On one thread, with other simulations running beside it on the same
+machine, the bench took 406 CPU seconds at tt and 519 at ff_cold, against
+957 and 1132 for the earlier bench under the same load.

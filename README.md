@@ -149,10 +149,12 @@ Each bench is a plain ngspice deck in `benches/`. The table gives what it runs a
 | mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.8 | 3.8 | 3.4 | 3.9 | 3.0 | 3 |
 | tune | RF section, one ladder over 8 codes and both vtune ends | 16.8 | 15.2 | 14.2 | 17.6 | 9.1 | 8 |
 | irr | RF section at code 3, one sample, mean of 16 | 0.63 | 0.67 | 0.60 | 0.50 | | 0.6 |
-| push | RF section, codes that reach 2.44 GHz, 40 ns settles | 12.0 | 10.8 | 5.8 | 15.0 | | 5 |
+| push | RF section, codes that reach 2.44 GHz, 40 ns after each supply step | 12.0 | 10.8 | 5.8 | 15.0 | | 5 |
 | div | taps and div16 from a tank model, three frequencies and a dead tank | 0.85 | 0.68 | 0.82 | 0.92 | | 1 |
 | loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | 1 s | | 0.2 |
 | det | RF section at three reference currents | 3.7 | 3.4 | 2.9 | 3.8 | 2.8 | 2 |
+
+The push bench has changed since that run (`doc/failures.rst`, entry 30). It now simulates 255, 302, 195 and 319 ns at tt, ss_cold, ss_hot and ff_cold against 520, 470, 270 and 620 ns. Run at tt on one thread beside other simulations, it took 406 CPU seconds against 957 for the earlier deck under the same load, and 519 against 1132 at ff_cold.
 
 The whole `.ci/run` of commit 75df53e took 35.2 minutes on eight cores and 213 minutes of CPU, against the aim of 30 minutes (the first cut took 69.5 and 382), and the spec check took 2034 s of it. top, tune, push and det are still over their budgets.
 
