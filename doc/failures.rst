@@ -354,6 +354,5 @@ the present deck beside those of the .ci/run of commit 75df53e.
      - 16 (19)
      - code 5 0.8 (1.5), code 4 29.7 (27.7)
 
-On one thread, with other simulations running beside it on the same
-machine, the bench took 406 CPU seconds at tt and 519 at ff_cold, against
-957 and 1132 for the earlier bench under the same load.
+Run by itself on one thread, the bench took 368 CPU seconds at tt and 563
+at ff_cold, against 853 and 1045 for the earlier bench on the same machine.

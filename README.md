@@ -154,7 +154,7 @@ Each bench is a plain ngspice deck in `benches/`. The table gives what it runs a
 | loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | 1 s | | 0.2 |
 | det | RF section at three reference currents | 3.7 | 3.4 | 2.9 | 3.8 | 2.8 | 2 |
 
-The push bench has changed since that run (`doc/failures.rst`, entry 30). It now simulates 255, 302, 195 and 319 ns at tt, ss_cold, ss_hot and ff_cold against 520, 470, 270 and 620 ns. Run at tt on one thread beside other simulations, it took 406 CPU seconds against 957 for the earlier deck under the same load, and 519 against 1132 at ff_cold.
+The push bench has changed since that run (`doc/failures.rst`, entry 30). It now simulates 255, 302, 195 and 319 ns at tt, ss_cold, ss_hot and ff_cold against 520, 470, 270 and 620 ns. Run by itself on one thread, it took 368 CPU seconds at tt against 853 for the earlier deck on the same machine, and 563 against 1045 at ff_cold. That machine ran slower than CI's, where the earlier deck took 12.0 minutes with eight runs side by side, so the 5-minute budget at tt is to be checked against the next `.ci/run`.
 
 The whole `.ci/run` of commit 75df53e took 35.2 minutes on eight cores and 213 minutes of CPU, against the aim of 30 minutes (the first cut took 69.5 and 382), and the spec check took 2034 s of it. top, tune, push and det are still over their budgets.
 
