@@ -40,7 +40,7 @@ XMn1off nref  en_b  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u   $ off clamp
 * is pulled from vdd to its bias within 20 ns of en.
 XMtd    vtail  vtail  vdd  vdd  sg13_lv_pmos  w=17.5u  l=0.5u  ng=5  m=2   $ 1/8 of one tail
 XMtoff  vtail  en     vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u        $ line held at vdd when off
-XMten   vtx    en     vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=4  $ en switch, 20 mV drop
+XMten   vtx    en     vss  vss  sg13_lv_nmos  w=16u    l=0.13u  ng=4  $ en switch, 8 to 11 mV drop
 XMtk    vtail  nref   vtx  vss  sg13_lv_nmos  w=4.9u   l=0.5u  m=4    $ 196 uA, 1.57 mA a tail
 Cw_vtail vtail vss 200f
 
@@ -58,11 +58,11 @@ Cw_vtail vtail vss 200f
 * The gate nodes land 0.2 to 0.35 V above vpg, and the sink alone slews
 * that off slowly where vpg is low (0.12 V at ss_cold). XCkick takes about
 * 0.4 pC off vpg as hold falls, which removes most of it.
-XMph    vhead  hold   vdd   vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=4        $ head switch, 10 mV drop
+XMph    vhead  hold   vdd   vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=4        $ head switch, 25 to 40 mV drop
 XRhead  vhead  vsrc   vss   rppd  w=2u  l=6.7u  b=0                         $ 0.9 kohm, 0.27 V at 300 uA
 XCsrc   vsrc   vdd    cap_cmim  w=36u  l=36u                                $ 2 pF, 1.8 ns with Rhead
 XMpr    vpg    vpg    vsrc  vdd  sg13_lv_pmos  w=7.5u  l=0.13u  ng=3  m=4   $ pair replica, 300 uA
-XMpks   vpg    run    vks   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4       $ sink switch, 15 mV drop
+XMpks   vpg    run    vks   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4       $ sink switch, 12 to 17 mV drop
 XMpk    vks    nref   vss   vss  sg13_lv_nmos  w=5u    l=0.5u  m=6          $ 300 uA
 XMpoff  vpg    en_b   vss   vss  sg13_lv_nmos  w=1u    l=0.13u              $ held at vss while off
 XCvpg   vpg    vss    cap_cmim  w=12u  l=12u                                $ 0.2 pF, replica noise

@@ -91,31 +91,31 @@ The commands below cover the work.
 
 ## 3 Results
 
-The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Every figure is from the schematic with estimated wire loads, none from an extracted layout, and all come from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit 75df53e on a clean clone. Later commits change only documents and `signoff/pending`. Stretch rows gate nothing.
+The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Every figure is from the schematic with estimated wire loads, none from an extracted layout, and all come from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit d4bf1ca on a clean clone. Later commits change only documents, comments and `signoff/pending`. Stretch rows gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lo_swing_tt, lo_swing (%) | at least 90 | 105.6 | 106.9 | 102.8 | 105.1 |
+| lo_swing_tt, lo_swing (%) | at least 90 | 105.6 | 107.0 | 102.9 | 105.1 |
 | tune_low (GHz) | at most 2.30 | 2.170 | 2.091 | 2.093 | 2.258 |
 | tune_high (GHz) | at least 2.58 | 2.766 | 2.699 | 2.680 | 2.857 |
-| tune_overlap (MHz) | at least 0 | 36.9 | 42.8 | 32.8 | 37.1 |
+| tune_overlap (MHz) | at least 0 | 36.9 | 42.8 | 32.9 | 37.1 |
 | image_rejection (dB), worst of 16 | at least 26 | 36.6 | 34.9 | 35.1 | 38.0 |
-| startup_time (ns) | at most 100 | 29.3 | 32.5 | 55.9 | 20.6 |
-| quadrature_order (deg) | 85 to 95 | 90.08 | 89.99 | 89.98 | 89.94 |
-| pushing (MHz/V) | at most 40 | 28.8 | 36.8 | 21.3 | 27.7 |
-| divider_ratio | 15.99 to 16.01 | 16.0000 | 16.0000 | 15.9997 | 16.0000 |
+| startup_time (ns) | at most 100 | 29.3 | 32.5 | 55.4 | 20.6 |
+| quadrature_order (deg) | 85 to 95 | 90.08 | 90.01 | 89.98 | 89.94 |
+| pushing (MHz/V) | at most 40 | 28.9 | 36.7 | 21.1 | 29.7 |
+| divider_ratio | 15.99 to 16.01 | 16.0000 | 15.9999 | 16.0002 | 16.0000 |
 | power (mW), tt only | at most 10.5 | 9.75 | | | |
-| buffer_startup (ns) | at most 100 | 24.9 | 28.6 | 49.4 | 17.2 |
+| buffer_startup (ns) | at most 100 | 24.9 | 28.6 | 49.2 | 17.2 |
 | buffer_stability (deg) | at least 45 | 61.9 | 57.3 | 60.2 | 64.8 |
-| startup_quadrature (deg), project row | 85 to 95 | 89.95 | 89.88 | 89.92 | 90.18 |
-| divider_ratio_top, project row | 15.99 to 16.01 | 15.9997 | 15.9998 | 15.9994 | 16.0005 |
-| divider_range (GHz), project row | at least 3.0 | 3.2 | 3.0 | 3.2 | 3.2 |
+| startup_quadrature (deg), project row | 85 to 95 | 89.94 | 89.96 | 90.04 | 89.90 |
+| divider_ratio_top, project row | 15.99 to 16.01 | 16.0001 | 16.0000 | 15.9999 | 16.0000 |
+| divider_range (GHz), project row | at least 3.0 | 3.2 | 3.0 | 3.0 | 3.2 |
 | dead_tank, project row | at most 0 | 0 | 0 | 0 | 0 |
 | detector_error (%), stretch | at most 15 | not read | not read | not read | not read |
 | phase_noise, stretch | at most -112 dBc/Hz | not built | | | |
 | model_frequency, sequencer rows | | not built | | | |
 
-Every locked row that is built is met at the four corners. Power at ss_cold, ss_hot and ff_cold is 8.05, 7.98 and 11.53 mW, and the 9.5 mW design target at tt is missed by 0.25 mW. The tail keeps 0.24 to 0.40 V 20 ns after en and 0.28 to 0.36 V in steady oscillation (top). Image rejection keeps 2.9 dB or more over the 32 dB design target at every corner, and pushing meets the 25 MHz/V target only at ss_hot. A second draw of 16 samples at ss_hot (`make irr-seed SEED=7 CORNER=ss_hot` on commit 75df53e) gave a figure in every sample, the worst 35.8 dB.
+Every locked row that is built is met at the four corners. Power at ss_cold, ss_hot and ff_cold is 8.05, 7.99 and 11.53 mW, and the 9.5 mW design target at tt is missed by 0.25 mW. The tail keeps 0.24 to 0.40 V 20 ns after en and 0.28 to 0.36 V in steady oscillation (top). Image rejection keeps 2.9 dB or more over the 32 dB design target at every corner, and pushing meets the 25 MHz/V target only at ss_hot. A second draw of 16 samples at ss_hot (`make irr-seed SEED=7 CORNER=ss_hot`, run on commit d4bf1ca) gave a figure in every sample, the worst 35.8 dB, with a phase-error sigma of 0.76 deg. divider_range reads 3.0 GHz at ss_hot, where the last run read 3.2, because the div bench now drives the taps with the tank's own amplitude and common-mode ripple (section 4).
 
 The LO swing reads above 100 % of the supply because each output rings 30 to 50 mV beyond both rails at its edges, where the last stage's input edge couples into the mixer gates through its gate-drain capacitance. The figure is the smallest peak-to-peak swing of any LO output in any single tank cycle between 92 and 112 ns of the run, where en rises at 1 ns.
 
@@ -141,23 +141,23 @@ Before commit 07b2520 the divider stopped at ss_hot_bcs, code 0 (2.88 GHz). Each
 
 ## 5 Benches
 
-Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit 75df53e, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The lone figure is the same bench at tt run alone on one thread, where it was measured. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3, which ran top 1.28 times faster with the same figures.
+Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit d4bf1ca, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The column "tt, three at once" is the CPU time of the same bench at tt with only two other simulations beside it, taken after that run on the same machine, and the last column is the same figure for the `.ci/run` of commit 75df53e. The machine's speed varied between sessions (the push deck of 75df53e took 14.2 CPU minutes at tt by itself, against 12.0 in its own CI run), so only runs of the same session compare. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3.
 
-| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | Alone, tt | Budget |
-|---|---|---|---|---|---|---|---|
-| top | whole macro from en, codes 0 and 7, 112 ns each | 11.9 min | 11.8 | 10.9 | 12.6 | 7.7 | 5 |
-| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.8 | 3.8 | 3.4 | 3.9 | 3.0 | 3 |
-| tune | RF section, one ladder over 8 codes and both vtune ends | 16.8 | 15.2 | 14.2 | 17.6 | 9.1 | 8 |
-| irr | RF section at code 3, one sample, mean of 16 | 0.63 | 0.67 | 0.60 | 0.50 | | 0.6 |
-| push | RF section, codes that reach 2.44 GHz, 40 ns after each supply step | 12.0 | 10.8 | 5.8 | 15.0 | | 5 |
-| div | taps and div16 from a tank model, three frequencies and a dead tank | 0.85 | 0.68 | 0.82 | 0.92 | | 1 |
-| loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | 1 s | | 0.2 |
-| det | RF section at three reference currents | 3.7 | 3.4 | 2.9 | 3.8 | 2.8 | 2 |
+| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | tt, three at once | Budget | CI of 75df53e, tt |
+|---|---|---|---|---|---|---|---|---|
+| top | whole macro from en, codes 0 and 7, 112 ns each | 8.2 min | 7.6 | 7.3 | 8.4 | 7.5 | 5 | 11.9 |
+| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.9 | 4.0 | 3.7 | 4.2 | | 3 | 3.8 |
+| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 8.8 | 8.3 | 7.4 | 9.2 | 8.6 | 8 | 16.8 |
+| irr | RF section at code 3, one sample, mean of 16 | 0.49 | 0.41 | 0.40 | 0.43 | | 0.6 | 0.63 |
+| push | RF section, codes that reach 2.44 GHz, 195 to 319 ns | 5.7 | 7.0 | 4.0 | 7.7 | 6.2 | 5 | 12.0 |
+| div | taps and div16 from a tank model, three frequencies and a dead tank | 1.08 | 1.10 | 0.97 | 1.05 | | 1 | 0.85 |
+| loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | 1 s | | 0.2 | under 1 s |
+| det | RF section at three reference currents, 170 ns | 3.7 | 3.5 | 3.1 | 4.2 | | 2 | 3.7 |
 
-The push bench has changed since that run (`doc/failures.rst`, entry 30). It now simulates 255, 302, 195 and 319 ns at tt, ss_cold, ss_hot and ff_cold against 520, 470, 270 and 620 ns. Run by itself on one thread, it took 368 CPU seconds at tt against 853 for the earlier deck on the same machine, and 563 against 1045 at ff_cold. That machine ran slower than CI's, where the earlier deck took 12.0 minutes with eight runs side by side, so the 5-minute budget at tt is to be checked against the next `.ci/run`.
+Three changes took the time down. top sets its start-up noise to zero 30 ns after en, because every 50 ps step of a trrandom source is a breakpoint that costs about three extra time points (a 30 ns run of the macro took 4805 time points with the noise and 3014 without). tune holds each point for 16 ns and compares the two 5 ns halves of its last 10 ns, which read every point within 0.02 % of the earlier 28 ns holds at the four corners. push searches vtune from the top end of each code and reads the base in place (`doc/failures.rst`, entry 30).
 
-The whole `.ci/run` of commit 75df53e took 35.2 minutes on eight cores and 213 minutes of CPU, against the aim of 30 minutes (the first cut took 69.5 and 382), and the spec check took 2034 s of it. top, tune, push and det are still over their budgets.
+The whole `.ci/run` of commit d4bf1ca took 22.4 minutes on eight cores and 155 minutes of CPU, against the aim of 30 minutes (the `.ci/run` of 75df53e took 35.2 and 213, the first cut 69.5 and 382), and the spec check took 1244 s of it. At this session's machine speed top, tune, push, mode, det and div are still over their budgets of one run at tt.
 
 ## 6 Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. Outside the rows, three design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, and four benches are over their CPU budget. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
+`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. Outside the rows, four design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, pushing reaches 28.9 and 36.7 MHz/V at tt and ss_cold against the 25 MHz/V target, and six benches are over their CPU budget of one run at tt (section 5), although the whole `.ci/run` is within its aim. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
