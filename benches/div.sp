@@ -14,11 +14,9 @@ div bench, taps and divide-by-16 chain driven as the tank drives them
 * macro at code 0 and vtune 0.2 V (top), one set for each locked corner,
 * picked by temperature and supply. A crossed corner brings its own set in
 * its params (corner_amp and so on, studies/crossed.toml), since temperature
-* and supply alone would hand it a locked corner's tank: ss_hot_bcs got
-* ss_hot's 0.520 V, where its tank swings 0.631 V. Every test frequency
-* takes the tank of the top of the band, since the tank never runs higher.
-* The sets were measured on the circuits of failure entry 29, and the
-* amplitudes used before them were 5 to 10 % low.
+* and supply alone would hand it a locked corner's tank. Every test
+* frequency takes the tank of the top of the band, since the tank never
+* runs higher.
 .param amp_tt  = 0.688   cm_tt  = 0.457   cm2_tt  = 0.0233  deg_tt  = -86
 .param amp_ssc = 0.627   cm_ssc = 0.536   cm2_ssc = 0.0311  deg_ssc = -51
 .param amp_ssh = 0.576   cm_ssh = 0.490   cm2_ssh = 0.0210  deg_ssh = -79
@@ -64,8 +62,9 @@ Rcm_n   cm  in  {rcm}
 * mode current that gives cm2: zcm is the node's common-mode impedance here
 * at twice the frequency, mostly its capacitance, and turn the current's
 * phase lead that gives deg, both measured at ss_hot_bcs and 2.88 GHz.
-Bcm2_p  0   ip  i = tank_cm2() / zcm * cos(4 * pi * fin * time + (tank_deg() + turn) * pi / 180) * exp(-decay * time)
-Bcm2_n  0   in  i = tank_cm2() / zcm * cos(4 * pi * fin * time + (tank_deg() + turn) * pi / 180) * exp(-decay * time)
+.func ripple() { tank_cm2() / zcm * cos(4 * pi * fin * time + (tank_deg() + turn) * pi / 180) * exp(-decay * time) }
+Bcm2_p  0   ip  i = ripple()
+Bcm2_n  0   in  i = ripple()
 
 Vdd     vdd     0  {vdd}
 Iref    iref    0  50u

@@ -294,8 +294,8 @@ while n < 60
       continue
     end
 
-    * top ends of the codes not read, between the nearest codes read or
-    * beyond them at the spacing of those read
+    * top ends of the codes not read, from the highest code that reaches at
+    * the mean spacing of the codes read
     let first = -1
     let last = -1
     let k = 0
@@ -313,29 +313,9 @@ while n < 60
     end
     let k = 0
     while k < 8
-      let below = -1
-      let above = -1
-      let j = 0
-      while j < 8
-        if (top[j] > 0) & (j <= k)
-          let below = j
-        end
-        if (top[j] > 0) & (j >= k) & (above < 0)
-          let above = j
-        end
-        let j = j + 1
-      end
-      if below < 0
-        let topest[k] = top[above] + (above - k)*spacing
-      else
-        if above < 0
-          let topest[k] = top[below] - (k - below)*spacing
-        else
-          let topest[k] = top[below]
-          if above > below
-            let topest[k] = top[below] + (top[above] - top[below])*(k - below)/(above - below)
-          end
-        end
+      let topest[k] = top[k]
+      if top[k] < 0
+        let topest[k] = top[highest_reach] + (highest_reach - k)*spacing
       end
       let k = k + 1
     end

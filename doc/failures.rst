@@ -367,7 +367,10 @@ about 1 MHz/V for each MHz of base frequency. The earlier bench, with a
 3 MHz aim, landed 1.5 MHz low and read 27.7 MHz/V, and a copy of the
 present deck held at the same vtune (0.4906 V) read 27.6 MHz/V. The aim is
 now 1 MHz. Code 2 at ss_cold shows the same trend. The table gives the runs of
-the present deck beside those of the .ci/run of commit 75df53e.
+the present deck outside CI (``signoff sim signoff/powqo.toml push`` at each
+corner, commit 742def9) beside those of the .ci/run of commit 75df53e, all
+from the schematic. The .ci/run of commit d4bf1ca read the same figures
+within 0.05 MHz/V.
 
 .. list-table::
    :header-rows: 1
@@ -396,3 +399,18 @@ the present deck beside those of the .ci/run of commit 75df53e.
 
 Run by itself on one thread, the bench took 368 CPU seconds at tt and 563
 at ff_cold, against 853 and 1045 for the earlier bench on the same machine.
+
+31. top and tune over their CPU budget
+======================================
+
+top spent about 60 % more time points than its simulated time needed,
+because every 50 ps step of its trrandom start-up noise is a breakpoint
+and each breakpoint cost about three extra points (30 ns of the macro took
+4805 points with the noise and 3014 without, at tt). The noise is now set
+to zero 30 ns after en, which moved t90 by 0.5 ns at ss_hot and by less than
+0.1 ns at tt. tune held each code for 28 ns to read two 10 ns windows. It
+now holds 16 ns and compares the two 5 ns halves of the last 10 ns, which
+read every point within 0.02 % of the 28 ns holds at the four corners,
+with the largest drift between halves 0.026 % (ss_cold) against the
+0.05 % check. In the .ci/run of commit d4bf1ca top took 8.2 minutes at tt
+and tune 8.8, against 11.9 and 16.8 in the .ci/run of commit 75df53e.

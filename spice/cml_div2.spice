@@ -11,12 +11,9 @@
 * is static or runs below 0.95 GHz. Each side still carries the whole tail
 * when the clocks are driven rail to rail.
 *
-* At ss and 105 C the clock crossings pull each tail node down to 0.09 V
-* through the narrow sense side, and a tail averages about 150 of its
-* 280 uA. With 1.34 kohm loads (bcs) the differential swing fell to 0.18 V
-* peak to peak and the converter lost the clock (doc/failures.rst, entry
-* 29). The loads and the tail capacitors were raised rather than the
-* current, which would cost power and speed up the dead-tank ring.
+* At ss and 105 C the clock crossings starve each tail, so the loads and the
+* tail capacitors are sized for swing there rather than the current, which
+* would cost power and speed up the dead-tank ring.
 
 .subckt cml_div2 ckp ckn outp outn ncml vdd vss
 

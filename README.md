@@ -141,7 +141,7 @@ Before commit 07b2520 the divider stopped at ss_hot_bcs, code 0 (2.88 GHz). Each
 
 ## 5 Benches
 
-Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit d4bf1ca, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The column "tt, three at once" is the CPU time of the same bench at tt with only two other simulations beside it, taken after that run on the same machine, and the last column is the same figure for the `.ci/run` of commit 75df53e. The machine's speed varied between sessions (the push deck of 75df53e took 14.2 CPU minutes at tt by itself, against 12.0 in its own CI run), so only runs of the same session compare. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3.
+Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit d4bf1ca, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The column "tt, three at once" is the CPU time of the same bench at tt with only two other simulations beside it, taken on commit d4bf1ca after that run on the same machine, and the last column is the same figure for the `.ci/run` of commit 75df53e. The machine's speed varied between sessions (the push deck of 75df53e took 14.2 CPU minutes at tt by itself, against 12.0 in its own CI run), so only runs of the same session compare. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3.
 
 | Bench | Runs | tt | ss_cold | ss_hot | ff_cold | tt, three at once | Budget | CI of 75df53e, tt |
 |---|---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ Each bench is a plain ngspice deck in `benches/`. The table gives what it runs a
 | loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | 1 s | | 0.2 | under 1 s |
 | det | RF section at three reference currents, 170 ns | 3.7 | 3.5 | 3.1 | 4.2 | | 2 | 3.7 |
 
-Three changes took the time down. top sets its start-up noise to zero 30 ns after en, because every 50 ps step of a trrandom source is a breakpoint that costs about three extra time points (a 30 ns run of the macro took 4805 time points with the noise and 3014 without). tune holds each point for 16 ns and compares the two 5 ns halves of its last 10 ns, which read every point within 0.02 % of the earlier 28 ns holds at the four corners. push searches vtune from the top end of each code and reads the base in place (`doc/failures.rst`, entry 30).
+Three changes took the time down: top switches its start-up noise off 30 ns after en and tune holds each point for 16 ns (`doc/failures.rst`, entry 31), and push searches vtune from the top end of each code and reads the base in place (entry 30).
 
 The whole `.ci/run` of commit d4bf1ca took 22.4 minutes on eight cores and 155 minutes of CPU, against the aim of 30 minutes (the `.ci/run` of 75df53e took 35.2 and 213, the first cut 69.5 and 382), and the spec check took 1244 s of it. At this session's machine speed top, tune, push, mode, det and div are still over their budgets of one run at tt.
 
