@@ -134,7 +134,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        gate nodes settle by about 30 ns, not 20, and the small-signal gain
        at ss_hot and code 7 is 1.15 against the plan's 2 (``make
        startup-gain``), which would need about 1.7 times the current.
-     - startup_time and tail_vsd_20ns_v (top) at four corners, .ci/run of commit d4bf1ca
+     - startup_time and tail_vsd_20ns_v (top) at four corners, .ci/run of commit cd43a8e
    * - R14
      - The push bench read 8 to 28 ns after each step, about half the
        static pushing.
@@ -146,7 +146,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        nodes still moves. vtune is searched to within 1 MHz of 2.44 GHz, and
        a base more than 10 MHz off is searched again. At tt a reading 180 ns
        after each change gave the same figure within 0.1 MHz/V.
-     - pushing (push) at four corners, .ci/run of commit d4bf1ca (the deck
+     - pushing (push) at four corners, .ci/run of commit cd43a8e (the deck
        of doc/failures.rst, entry 30)
    * - R15
      - The divider stopped at the top of code 0 at ss_cold, while the div
@@ -161,7 +161,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        the clock crossings, so the CML loads and tail capacitors were
        raised (doc/failures.rst, entry 29).
      - divider_ratio, divider_range, dead_tank (div) and divider_ratio_top
-       (top) at four corners, .ci/run of commit d4bf1ca, and ``make
+       (top) at four corners, .ci/run of commit cd43a8e, and ``make
        crossed`` (README, section 4)
    * - R16
      - Image rejection had no margin at ss_hot, one sample misread as
@@ -172,7 +172,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        every LO cycle is rail to rail and the tanks' amplitude and frequency
        are steady. The LO buffer's first stage is 8 longer units, which
        halves its phase sigma.
-     - image_rejection (irr, 16 samples) at four corners, .ci/run of commit d4bf1ca, and ``make
+     - image_rejection (irr, 16 samples) at four corners, .ci/run of commit cd43a8e, and ``make
        irr-seed SEED=7 CORNER=ss_hot``
    * - R17
      - Bench cost left no room for the rest of the work.
@@ -183,7 +183,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        that pays one start-up and searches vtune from the top end of each
        code, shorter mode and det runs, fast bias nodes. The CPU of each
        bench is in the README.
-     - CI wall time and bench CPU, .ci/run of commit d4bf1ca
+     - CI wall time and bench CPU, .ci/run of commit cd43a8e
    * - R18
      - The counter clock was bounded below the fastest div_out.
      - minor
@@ -211,20 +211,20 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - The first CPU budget did not close.
      - major
      - Budget of 240 CPU minutes with everything built.
-     - CI wall time and bench CPU, .ci/run of commit d4bf1ca
+     - CI wall time and bench CPU, .ci/run of commit cd43a8e
    * - R23
      - The first start-up fix aimed at vpg's sink, not at the gate nodes.
      - major
      - As R13. The gate nodes are released with the common mode already
        risen, and a 0.35 pF capacitor from the window signal takes their
        landing error off vpg.
-     - startup_time and tail_vsd_20ns_v (top), .ci/run of commit d4bf1ca
+     - startup_time and tail_vsd_20ns_v (top), .ci/run of commit cd43a8e
    * - R24
      - A counter clocked by div_out is never cleared by a static div_out.
      - major
      - For the sequencer. The dead-tank run keeps div_out static or out of
        band.
-     - dead_tank (div) at four corners, .ci/run of commit d4bf1ca; sequencer not built yet
+     - dead_tank (div) at four corners, .ci/run of commit cd43a8e; sequencer not built yet
    * - R25
      - An .op or .ac split cannot show the amplitude terms of the pushing.
      - major

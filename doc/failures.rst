@@ -370,7 +370,11 @@ now 1 MHz. Code 2 at ss_cold shows the same trend. The table gives the runs of
 the present deck outside CI (``signoff sim signoff/powqo.toml push`` at each
 corner, commit 742def9) beside those of the .ci/run of commit 75df53e, all
 from the schematic. The .ci/run of commit d4bf1ca read the same figures
-within 0.05 MHz/V.
+within 0.05 MHz/V. Commit cd43a8e estimates the top end of a code not read
+from the highest code that reaches, at the mean spacing, instead of
+interpolating between the codes read. The estimate only orders readings,
+and its .ci/run read every figure as before except ff_cold code 4, whose
+search landed 0.2 MHz/V lower (29.5) within the same 1 MHz aim.
 
 .. list-table::
    :header-rows: 1
@@ -413,4 +417,5 @@ now holds 16 ns and compares the two 5 ns halves of the last 10 ns, which
 read every point within 0.02 % of the 28 ns holds at the four corners,
 with the largest drift between halves 0.026 % (ss_cold) against the
 0.05 % check. In the .ci/run of commit d4bf1ca top took 8.2 minutes at tt
-and tune 8.8, against 11.9 and 16.8 in the .ci/run of commit 75df53e.
+and tune 8.8, against 11.9 and 16.8 in the .ci/run of commit 75df53e, and
+5.0 and 5.5 in the .ci/run of commit cd43a8e, while the machine ran faster.

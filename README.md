@@ -91,7 +91,7 @@ The commands below cover the work.
 
 ## 3 Results
 
-The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Every figure is from the schematic with estimated wire loads, none from an extracted layout, and all come from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit d4bf1ca on a clean clone. Later commits change only documents, comments and `signoff/pending`. Stretch rows gate nothing.
+The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Every figure is from the schematic with estimated wire loads, none from an extracted layout, and all come from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit cd43a8e on a clean clone. Later commits change only documents and `signoff/pending`. Stretch rows gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The table below gives each row of `signoff/powqo.limits.toml` and the project's 
 | image_rejection (dB), worst of 16 | at least 26 | 36.6 | 34.9 | 35.1 | 38.0 |
 | startup_time (ns) | at most 100 | 29.3 | 32.5 | 55.4 | 20.6 |
 | quadrature_order (deg) | 85 to 95 | 90.08 | 90.01 | 89.98 | 89.94 |
-| pushing (MHz/V) | at most 40 | 28.9 | 36.7 | 21.1 | 29.7 |
+| pushing (MHz/V) | at most 40 | 28.9 | 36.7 | 21.1 | 29.5 |
 | divider_ratio | 15.99 to 16.01 | 16.0000 | 15.9999 | 16.0002 | 16.0000 |
 | power (mW), tt only | at most 10.5 | 9.75 | | | |
 | buffer_startup (ns) | at most 100 | 24.9 | 28.6 | 49.2 | 17.2 |
@@ -141,23 +141,23 @@ Before commit 07b2520 the divider stopped at ss_hot_bcs, code 0 (2.88 GHz). Each
 
 ## 5 Benches
 
-Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit d4bf1ca, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The column "tt, three at once" is the CPU time of the same bench at tt with only two other simulations beside it, taken on commit d4bf1ca after that run on the same machine, and the last column is the same figure for the `.ci/run` of commit 75df53e. The machine's speed varied between sessions (the push deck of 75df53e took 14.2 CPU minutes at tt by itself, against 12.0 in its own CI run), so only runs of the same session compare. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3.
+Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit cd43a8e, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The column "tt, three at once" is the CPU time of the same bench at tt with only two other simulations beside it, taken on commit d4bf1ca, and the last column is tt in the `.ci/run` of commit 75df53e. The machine's speed varied between runs: the `.ci/run` of commit d4bf1ca, with the same top and tune decks, took 8.2 and 8.8 minutes for them at tt, and the push deck of 75df53e took 14.2 CPU minutes at tt by itself, against 12.0 in its own CI run. Only runs taken together compare. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3.
 
 | Bench | Runs | tt | ss_cold | ss_hot | ff_cold | tt, three at once | Budget | CI of 75df53e, tt |
 |---|---|---|---|---|---|---|---|---|
-| top | whole macro from en, codes 0 and 7, 112 ns each | 8.2 min | 7.6 | 7.3 | 8.4 | 7.5 | 5 | 11.9 |
-| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.9 | 4.0 | 3.7 | 4.2 | | 3 | 3.8 |
-| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 8.8 | 8.3 | 7.4 | 9.2 | 8.6 | 8 | 16.8 |
-| irr | RF section at code 3, one sample, mean of 16 | 0.49 | 0.41 | 0.40 | 0.43 | | 0.6 | 0.63 |
-| push | RF section, codes that reach 2.44 GHz, 195 to 319 ns | 5.7 | 7.0 | 4.0 | 7.7 | 6.2 | 5 | 12.0 |
-| div | taps and div16 from a tank model, three frequencies and a dead tank | 1.08 | 1.10 | 0.97 | 1.05 | | 1 | 0.85 |
-| loops | AC loop gain of both self-biased stages | under 1 s | 1 s | 1 s | 1 s | | 0.2 | under 1 s |
-| det | RF section at three reference currents, 170 ns | 3.7 | 3.5 | 3.1 | 4.2 | | 2 | 3.7 |
+| top | whole macro from en, codes 0 and 7, 112 ns each | 5.0 min | 4.9 | 4.7 | 5.2 | 7.5 | 5 | 11.9 |
+| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.8 | 3.7 | 3.5 | 4.1 | | 3 | 3.8 |
+| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 5.5 | 5.3 | 4.7 | 5.9 | 8.6 | 8 | 16.8 |
+| irr | RF section at code 3, one sample, mean of 16 | 0.34 | 0.33 | 0.31 | 0.39 | | 0.6 | 0.63 |
+| push | RF section, codes that reach 2.44 GHz, 195 to 319 ns | 5.9 | 6.5 | 4.1 | 8.0 | 6.2 | 5 | 12.0 |
+| div | taps and div16 from a tank model, three frequencies and a dead tank | 1.05 | 0.92 | 1.03 | 1.13 | | 1 | 0.85 |
+| loops | AC loop gain of both self-biased stages | 1 s | under 1 s | 1 s | 1 s | | 0.2 | under 1 s |
+| det | RF section at three reference currents, 170 ns | 3.7 | 3.4 | 3.2 | 3.9 | | 2 | 3.7 |
 
 Three changes took the time down: top switches its start-up noise off 30 ns after en and tune holds each point for 16 ns (`doc/failures.rst`, entry 31), and push searches vtune from the top end of each code and reads the base in place (entry 30).
 
-The whole `.ci/run` of commit d4bf1ca took 22.4 minutes on eight cores and 155 minutes of CPU, against the aim of 30 minutes (the `.ci/run` of 75df53e took 35.2 and 213, the first cut 69.5 and 382), and the spec check took 1244 s of it. At this session's machine speed top, tune, push, mode, det and div are still over their budgets of one run at tt.
+The whole `.ci/run` of commit cd43a8e on a clean clone took 18.4 minutes on eight cores and 127 minutes of CPU, against the aim of 30 minutes. The `.ci/run` of commit d4bf1ca took 22.4 and 155, that of 75df53e 35.2 and 213, and the first cut 69.5 and 382. The spec check took 991 s of the last run. mode, push, div and det are still over their budgets of one run at tt.
 
 ## 6 Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. Outside the rows, four design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, pushing reaches 28.9 and 36.7 MHz/V at tt and ss_cold against the 25 MHz/V target, and six benches are over their CPU budget of one run at tt (section 5), although the whole `.ci/run` is within its aim. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
+`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. Outside the rows, four design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, pushing reaches 28.9 and 36.7 MHz/V at tt and ss_cold against the 25 MHz/V target, and mode, push, div and det are over their CPU budget of one run at tt (section 5), although the whole `.ci/run` is within its aim. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
