@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SEED    ?= 7
 
-.PHONY: all tables plots doc-plots sim bench crossed startup-gain irr-seed push-split unit signoff test clean
+.PHONY: all tables plots doc-plots layout layout-plot sim bench crossed startup-gain irr-seed push-split unit signoff test clean
 
 all: tables plots
 
@@ -21,6 +21,15 @@ plots: tables
 
 doc-plots: tables
 	$(PYTHON) tools/plot_gmid.py --out doc/plots/gmid.png
+
+# drawn core, its extraction with parallel fingers joined, and its picture
+layout:
+	$(PYTHON) layout/qvco_core.py
+	signoff extract layout/extract.toml qvco_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/qvco_core.spice spice/qvco_core.spice build/extracted/qvco_core.merged.spice
+
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py build/layout/qvco_core.gds doc/plots/qvco_core_layout.png
 
 # whole circuit at typical through the top bench
 # The per-code lines come from the run log, the rows from the table.
@@ -76,7 +85,7 @@ signoff:
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-test: all unit signoff
+test: all unit layout signoff
 
 clean:
 	rm -rf build

@@ -419,3 +419,74 @@ with the largest drift between halves 0.026 % (ss_cold) against the
 0.05 % check. In the .ci/run of commit d4bf1ca top took 8.2 minutes at tt
 and tune 8.8, against 11.9 and 16.8 in the .ci/run of commit 75df53e, and
 5.0 and 5.5 in the .ci/run of commit cd43a8e, while the machine ran faster.
+
+32. First drawing of the core: DRC and LVS errors
+=================================================
+
+The first GDS from ``layout/qvco_core.py`` failed DRC on five rules and
+LVS on the bank nodes. Each cause was in the script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Cause
+     - Fix
+   * - Cnt.g, 140 gate contacts partly off poly
+     - The gate bar ended at the last finger's edge, so the contact above
+       that finger stood 15 nm beyond it.
+     - The bar runs 0.15 um past the last finger's centre.
+   * - V2.a and V2.b, overlapping Via2 cuts
+     - Rows were centred without snapping, so device origins fell off the
+       5 nm grid, and the tie strips' stubs sat on the first device's
+       source stub.
+     - Origins snapped to the grid, tie strips 1.5 um longer than the row
+       with their stubs beyond it.
+   * - M4.c1, Via3 without Metal4 end cap
+     - A bus ended 0.5 um past the centre of its last track, inside a
+       2 um wide track's cuts.
+     - A bus runs 0.1 um past the edge of its last track.
+   * - Pin.f_M3, pin larger than its strap
+     - The port rectangles were 1 um wide on 0.6 um straps.
+     - Port rectangles lie inside their straps.
+   * - LVS, bank nodes sp2 and sn2 without their caps
+     - The sp2 bus lay exactly on the edge of its plates, so no Via4 was
+       drawn to it.
+     - The bus moved 4 um under the plates.
+
+33. Drawn core: wiring capacitance ten times the estimate
+=========================================================
+
+The schematic carried 20 fF of wiring on each tank node. The first drawn
+core extracted 191 fF on ip and 212 fF on in, most of it the TopMetal2
+spines running the full height of the core and the 2.5 um tank tracks of
+the pair rows, and the varactor gate node carried 136 fF, mostly to the
+vtune well under its tracks. At tt the band fell from 2.170 to 2.766 GHz
+(schematic) to 2.108 to 2.595 GHz, and since the parasitics on the gate
+and bank nodes compress the tuning range, trimming the fixed cap alone
+could not give both edges 2 % margin. The spines now narrow to 3 um below
+the caps, where they carry only the pairs' current, the tank tracks are
+1.2 um and the varactor gate tracks 0.8 um (164 and 182 fF on the tank
+nodes, 120 fF on the gate node), and the fixed cap went from 22 to 20 um
+a side (0.73 to 0.61 pF). With the inductor leads added (50 um of
+TopMetal2 a side, 26 pH and 0.075 ohm each), the extracted core tunes
+2.167 to 2.720 GHz at tt, and the worst edges are 2.251 GHz at ff_cold
+(2.2 % margin) and 2.646 GHz at ss_hot (2.6 % margin).
+
+34. Drawn core: one transistor per finger
+=========================================
+
+Magic extracts every finger of a multi-finger transistor as its own
+instance, which gave the drawn core 1186 transistors against 170 in its
+schematic, 640 of them varactor fingers, and would have made every bench
+several times slower. A first fix joined every group of fingers on the same
+four nets into one instance. Image rejection on the extracted core then
+fell to 29.4 dB at ss_cold, with the phase-error sigma about 1.5 times the
+schematic's at every corner (1.77 against 1.19 deg at ss_cold), because the
+kit's models give each instance a length error of fixed sigma that does not
+shrink with its area, and one instance per pair half no longer averaged it
+over four units. ``tools/merge_fingers.py`` now splits each group into as
+many instances as the schematic has on those nets (159 transistors), and
+keeps every capacitor. Both configurations simulate that netlist through
+their ``extracted`` key, which signoff matches against the schematic and
+Magic's capacitance.

@@ -15,13 +15,6 @@ XMen    en_b  en  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
 XI  ip  in  qp  qn  vtail  vpg  vtune  band0  band1  band2  en_b  vdd  vss  qvco_osc
 XQ  qp  qn  in  ip  vtail  vpg  vtune  band0  band1  band2  en_b  vdd  vss  qvco_osc
 
-* tank routing to the inductor ports
-Cw_ip   ip  vss  20f
-Cw_in   in  vss  20f
-Cw_qp   qp  vss  20f
-Cw_qn   qn  vss  20f
-Cw_vt   vtail vss 100f
-
 .ends qvco_core
 
 * ---------------------------------------------------------------------------
@@ -36,7 +29,6 @@ XMt1  t  vtail  vdd  vdd  sg13_lv_pmos  w=70u  l=0.5u  ng=14   $ 4 units, 6.4 uA
 XMt2  t  vtail  vdd  vdd  sg13_lv_pmos  w=70u  l=0.5u  ng=14
 XMt3  t  vtail  vdd  vdd  sg13_lv_pmos  w=70u  l=0.5u  ng=14
 XMt4  t  vtail  vdd  vdd  sg13_lv_pmos  w=70u  l=0.5u  ng=14
-Cw_t  t  vss  30f
 
 * ---------------------------------------------------------------------------
 * PMOS main pair, gates AC-coupled
@@ -116,7 +108,7 @@ XMvn4  vtune  gvn  vtune  vtune  sg13_lv_pmos  w=40u  l=0.5u  ng=40
 * ---------------------------------------------------------------------------
 * fixed centring capacitor
 * ---------------------------------------------------------------------------
-XCfix  p  n  cap_cmim  w=22u  l=22u                           $ 0.73 pF differential, centres code 3
+XCfix  p  n  cap_cmim  w=20u  l=20u                           $ 0.61 pF differential, centres code 3 on the extracted core
 
 * ---------------------------------------------------------------------------
 * switched bank, binary, LSB 88 fF differential

@@ -70,6 +70,24 @@ The macro has the pins below. Digital inputs are 1.2 V CMOS levels from the chip
 | div_out | output | vdd | CMOS | I frequency over 16 with test_en high, static otherwise, drives 50 fF |
 | det_out, det_ref | analog output | vdd | 0 to vdd | detector reading, amplitude is det_out - det_ref, each drives 2 pF |
 
+### 1.2 Layout
+
+The core, qvco_core without its inductors, is drawn by `layout/qvco_core.py` from the kit's own PCells, each made through KLayout's Python module and placed by gdstk. The I oscillator sits on the left and Q is its mirror image. In each oscillator the caps are at the top under two TopMetal2 spines, one per tank node, which run from the inductor ports on the top edge down to the pair rows. Below the caps come the varactors in their own well on vtune, the bank switches, the NMOS and PMOS pairs in common-centroid rows (ABCDDCBA twice, with a dummy at each end), the tails, the poly resistors and the bank drivers. Every net but the tank nodes reaches its devices through Metal3 tracks above and below each row and one Metal4 bus. The enable inverter sits under the centre line, and the shared nets leave both oscillators on Metal3 straps along the bottom edge, where the ports are labelled.
+
+![Drawn core](doc/plots/qvco_core_layout.png)
+
+The script prints the series resistance of each tank node from its inductor port to the farthest of its caps, at the extraction deck's high-end sheet resistance. The figures below come from the GDS of commit COMMIT and its extraction.
+
+| Figure | Value |
+|---|---|
+| Size | 219.2 x 354.7 um (77,760 um2 of drawn area) |
+| Tank node series resistance, inductor port to farthest cap | 0.286 ohm a side (10 um spine, 132 um) |
+| Wiring capacitance of a tank node (ip, in) | 165 and 182 fF |
+| Wiring capacitance of the core, all nets | 2.96 pF |
+| Transistors as Magic extracts them, and with fingers joined | 1186, 85 |
+
+Magic extracts capacitance only, so the inductor model holds the leads from the core's top edge to the spiral (50 um of TopMetal2 a side). It also gives every finger its own transistor, which would make every bench several times slower, so `tools/merge_fingers.py` joins fingers on the same four nets into one instance with `ng` fingers and keeps every capacitor. Both configurations simulate that netlist through their `extracted` key.
+
 ## 2 Using it
 
 The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff supplies the kit's device models, the corner, temperature, supply and mismatch seed, and the netlists of the leaf cells to every bench, so the decks in `benches/` include only the parent subcircuits. `make test` also needs the Python packages and system tools that `.ci/run` installs (numpy, matplotlib, pytest, patch and make). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
@@ -85,6 +103,8 @@ The commands below cover the work.
 | `make irr-seed SEED=7 CORNER=ss_hot` | image rejection over another draw of 16 mismatch samples |
 | `make push-split` | supply pushing split by block supply at tt and ss_cold (about 40 CPU minutes a run) |
 | `make startup-gain CORNER=ss_hot` | small-signal start-up gain of the core at its bias point |
+| `make layout` | draws the core into `build/layout/qvco_core.gds`, extracts it and joins its fingers |
+| `make layout-plot` | rewrites `doc/plots/qvco_core_layout.png` |
 | `make doc-plots` | rewrites `doc/plots/gmid.png` |
 
 `.ci/run` installs what the checks use and calls `make test`. `make tables` writes the gm/ID and delay tables into `build/tables/` at the four corners.
