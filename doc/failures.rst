@@ -419,3 +419,23 @@ with the largest drift between halves 0.026 % (ss_cold) against the
 0.05 % check. In the .ci/run of commit d4bf1ca top took 8.2 minutes at tt
 and tune 8.8, against 11.9 and 16.8 in the .ci/run of commit 75df53e, and
 5.0 and 5.5 in the .ci/run of commit cd43a8e, while the machine ran faster.
+
+32. Core bench ending at the noise cut
+======================================
+
+The first core bench set its start-up noise to zero at 31 ns and resumed
+without deleting the stop condition. The condition still held at the next
+time point, so the run stopped again and ended at 31 ns, before the tanks
+had settled. The condition is now deleted before every resume, as in top.
+
+33. Quadrature reading rounded by meas
+======================================
+
+meas keeps seven significant digits of its result, so a crossing time near
+100 ns is kept to 0.1 ps, which is 0.08 deg at 2.17 GHz. At tt and code 7
+top read 89.94 deg at 100 ns, where full-precision crossings of the same
+waveform give 89.97 deg, and single cycles at the LO outputs spread from
+89.97 to 90.07 deg at 10 ps steps. The core bench measures each Q crossing
+as a delay from its I crossing (trig and targ) and averages 16 tank cycles.
+Averaged over 90 to 110 ns after en at code 7, the tanks of its circuit lead
+by 90.011 deg and those of the whole macro by 90.013 deg.
