@@ -490,3 +490,23 @@ many instances as the schematic has on those nets (159 transistors), and
 keeps every capacitor. Both configurations simulate that netlist through
 their ``extracted`` key, which signoff matches against the schematic and
 Magic's capacitance.
+
+35. Core bench ending at the noise cut
+======================================
+
+The first core bench set its start-up noise to zero at 31 ns and resumed
+without deleting the stop condition. The condition still held at the next
+time point, so the run stopped again and ended at 31 ns, before the tanks
+had settled. The condition is now deleted before every resume, as in top.
+
+36. Quadrature reading rounded by meas
+======================================
+
+meas keeps seven significant digits of its result, so a crossing time near
+100 ns is kept to 0.1 ps, which is 0.08 deg at 2.17 GHz. At tt and code 7
+top read 89.94 deg at 100 ns, where full-precision crossings of the same
+waveform give 89.97 deg, and single cycles at the LO outputs spread from
+89.97 to 90.07 deg at 10 ps steps. The core bench measures each Q crossing
+as a delay from its I crossing (trig and targ) and averages 16 tank cycles.
+Averaged over 90 to 110 ns after en at code 7, the tanks of its circuit lead
+by 90.011 deg and those of the whole macro by 90.013 deg.
