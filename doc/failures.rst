@@ -509,4 +509,6 @@ waveform give 89.97 deg, and single cycles at the LO outputs spread from
 89.97 to 90.07 deg at 10 ps steps. The core bench measures each Q crossing
 as a delay from its I crossing (trig and targ) and averages 16 tank cycles.
 Averaged over 90 to 110 ns after en at code 7, the tanks of its circuit lead
-by 90.011 deg and those of the whole macro by 90.013 deg.
+by 90.011 deg and those of the whole macro by 90.013 deg. top and mode still
+read the lead from absolute crossing times, so their figures carry up to
+0.08 deg of this rounding.

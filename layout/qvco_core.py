@@ -4,12 +4,13 @@
 # ---------------------------------------------------------------------------
 """Draw qvco_core (without its inductors) into build/layout/qvco_core.gds.
 
-Run with $PYTHON_EXE, which has the klayout module that the kit's PCells need.
+The kit's PCells run in KLayout's Python module, so the Python that runs this
+script must have it.
 """
 
+import math
 import os
 import sys
-import tempfile
 
 import gdstk
 
@@ -22,6 +23,7 @@ import sg13g2_pycell_lib          # noqa: E402,F401  registers the library SG13_
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "qvco_core.gds")
+PCELLS = os.path.join(ROOT, "build", "layout", "pcells")
 
 GRID = 0.005
 
@@ -48,9 +50,6 @@ VIA = {
     ("tm1", "tm2"): ("topvia2", 0.90, 1.06, 0.50, 0.50),
 }
 STACK = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-
-# sheet resistance for the printed wiring estimate, ohm per square
-SHEET = {"m3": 0.103, "m4": 0.103, "m5": 0.103, "tm1": 0.021, "tm2": 0.011}
 
 
 def snap(value):
@@ -121,7 +120,7 @@ class Kit:
     def __init__(self, library):
         self.library = library
         self.cells = {}
-        self.folder = tempfile.mkdtemp(prefix="qvco_pcell_")
+        os.makedirs(PCELLS, exist_ok=True)
 
     def cell(self, kind, **params):
         key = (kind,) + tuple(sorted(params.items()))
@@ -135,7 +134,7 @@ class Kit:
         top = layout.create_cell(name)
         top.insert(kdb.CellInstArray(pcell.cell_index(), kdb.Trans()))
         top.flatten(True)
-        path = os.path.join(self.folder, name + ".gds")
+        path = os.path.join(PCELLS, name + ".gds")
         layout.write(path, kdb.SaveLayoutOptions())
         read = gdstk.read_gds(path)
         device = [c for c in read.cells if c.name == name][0]
@@ -225,7 +224,7 @@ def rppd(cell, kit, w, l, x, y, nets):
     device = kit.cell("rppd", w=f"{w}u", l=f"{l}u", b=0)
     cell.add(gdstk.Reference(device, (x, y)))
     cx = x + w / 2
-    for y0, net, up in ((y - 0.43, nets["a"], False), (y + l + 0.13, nets["b"], True)):
+    for y0 in (y - 0.43, y + l + 0.13):
         rect(cell, "via1", cx - 0.095, y0 + 0.055, cx + 0.095, y0 + 0.245)
         rect(cell, "m2", cx - STUB / 2, y0 + 0.005, cx + STUB / 2, y0 + 0.295)
     terminals = [Terminal(nets["a"], [cx], y - 0.135, False),
@@ -319,50 +318,48 @@ def place_row(cell, kit, items, x_centre, y, gap=0.8):
     """Place items left to right, centred on x_centre; returns terminals and top."""
     x = x_centre - row_width(items, gap) / 2
     y = snap(y)
-    terminals, top, bottom = [], y, y
+    terminals, top = [], y
     for item in items:
         x = snap(x)
         if item[0] == "res":
             _, w, l, nets = item
-            found, (x0, x1), t = rppd(cell, kit, w, l, x + 0.3, y, nets)
-            bottom = min(bottom, y - 0.45)
+            found, (_, x1), t = rppd(cell, kit, w, l, x + 0.3, y, nets)
         else:
             _, kind, w, l, ng, nets = item[:6]
             options = item[6] if len(item) > 6 else {}
-            found, (x0, x1), t = mos(cell, kit, kind, w, l, ng, x + 0.6, y, nets, **options)
-            bottom = min(bottom, y - 0.2)
+            found, (_, x1), t = mos(cell, kit, kind, w, l, ng, x + 0.6, y, nets, **options)
         terminals += found
         top = max(top, t)
         x = x1 + gap
-    return terminals, top, bottom
+    return terminals, top
 
 
 # ---------------------------------------------------------------------------
 # Wells and taps
 # ---------------------------------------------------------------------------
 
-def ptap_strip(cell, kit, x0, x1, y, wiring_terminals, net="vss"):
+def ptap_strip(cell, kit, x0, x1, y, terminals, net="vss"):
     """Substrate tie along a row, joined to net at both ends."""
     x0, x1 = snap(x0 - 1.5), snap(x1 + 1.5)
     length = snap(x1 - x0)
     device = kit.cell("ptap1", w="0.78u", l=f"{length:.3f}u")
-    cell.add(gdstk.Reference(device, (x0 + length, y), rotation=1.5707963267948966))
+    cell.add(gdstk.Reference(device, (x0 + length, y), rotation=math.pi / 2))
     for x in (x0 + 0.6, x1 - 0.6):
         rect(cell, "via1", x - 0.095, y + 0.295, x + 0.095, y + 0.485)
         rect(cell, "m2", x - STUB / 2, y + 0.245, x + STUB / 2, y + 0.535)
-    wiring_terminals.append(Terminal(net, [x0 + 0.6, x1 - 0.6], y + 0.535, False))
+    terminals.append(Terminal(net, [x0 + 0.6, x1 - 0.6], y + 0.535, False))
 
 
-def ntap_strip(cell, kit, x0, x1, y, wiring_terminals, net):
+def ntap_strip(cell, kit, x0, x1, y, terminals, net):
     """Well tie along a row, 1 um wide, joined to net at both ends."""
     x0, x1 = snap(x0 - 1.5), snap(x1 + 1.5)
     length = snap(x1 - x0)
     device = kit.cell("ntap1", w="1u", l=f"{length:.3f}u")
-    cell.add(gdstk.Reference(device, (x0 + length, y), rotation=1.5707963267948966))
+    cell.add(gdstk.Reference(device, (x0 + length, y), rotation=math.pi / 2))
     for x in (x0 + 0.6, x1 - 0.6):
         rect(cell, "via1", x - 0.095, y + 0.405, x + 0.095, y + 0.595)
         rect(cell, "m2", x - STUB / 2, y + 0.355, x + STUB / 2, y + 0.645)
-    wiring_terminals.append(Terminal(net, [x0 + 0.6, x1 - 0.6], y + 0.645, False))
+    terminals.append(Terminal(net, [x0 + 0.6, x1 - 0.6], y + 0.645, False))
 
 
 # ---------------------------------------------------------------------------
@@ -472,7 +469,7 @@ def oscillator(library, kit):
         height = sum(wiring.width(n) + TRACK_SPACE for n in bottom_nets) + 0.6
         extra = 1.8 if tap else 0.2
         row_y = state["y"] + height + extra
-        terminals, top, bottom = place_row(cell, kit, items, XO, row_y, gap)
+        terminals, top = place_row(cell, kit, items, XO, row_y, gap)
         x0 = XO - row_width(items, gap) / 2
         x1 = x0 + row_width(items, gap)
         if tap == "ptap":
@@ -557,7 +554,7 @@ def caps(cell, kit, wiring, spines, y):
     """The tank's caps above the varactors, p half and its mirror."""
     spine = {net: (x - w / 2, -1e9, x + w / 2, 1e9) for net, (x, w) in spines.items()}
 
-    def place(side, x_offset, y0, top_net, bottom_net, via_rows=None, strap=None):
+    def place(side, x_offset, y0, top_net, bottom_net, via_rows=None):
         """A cap on each half; x_offset is the p half's MIM left edge from xo."""
         plates = {}
         for half in ("p", "n"):
@@ -674,7 +671,7 @@ def build():
     wiring.draw(spines)
 
     core.add(gdstk.Reference(osc, (0, 0)))
-    core.add(gdstk.Reference(osc, (2 * centre, 0), rotation=3.141592653589793, x_reflection=True))
+    core.add(gdstk.Reference(osc, (2 * centre, 0), rotation=math.pi, x_reflection=True))
 
     # coupling: I takes qp, qn and Q takes in, ip
     ix = {net: wiring.columns[net][0] for net in ("cp", "cn")}
@@ -697,7 +694,7 @@ def build():
     top_wiring = Wiring(core, {"vdd": 1.0, "vss": 1.0})
     inverter_y = min(strap.values()) - 12.0
     items = [nmos(0.5, 0.13, 1, "en_b", "en", "vss"), pmos(1, 0.13, 1, "en_b", "en", "vdd")]
-    terminals, top, _ = place_row(core, kit, items, centre, inverter_y, gap=3.0)
+    terminals, top = place_row(core, kit, items, centre, inverter_y, gap=3.0)
     x0 = centre - row_width(items, 3.0) / 2
     x1 = x0 + row_width(items, 3.0)
     ptap_strip(core, kit, x0 - 8.0, x0 - 2.0, inverter_y - 1.3, terminals)
