@@ -55,7 +55,8 @@ Cref    det_ref 0   2p
 * ---------------------------------------------------------------------------
 * Gaussian steps of 50 ps, sized in the control section from the tank's own
 * noise current. Every step is a breakpoint, so the noise is set to zero
-* 10 ns after en, which read the same lead as 30 ns at tt for 20 % less time.
+* 30 ns after en. With the cut at 10 ns, the slow start at ss_hot and code 7
+* had not settled 100 ns after en.
 Inzi    xdut.ip  xdut.in  dc 0 trrandom(2 50p 0 {sig} 0)
 Inzq    xdut.qp  xdut.qn  dc 0 trrandom(2 50p 0 {sig} 0)
 Iac     xdut.ip  xdut.in  dc 0 ac 1
@@ -93,8 +94,8 @@ foreach code 0 7
   reset
 
   save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(en) v(xdut.vtail) v(xdut.vpg) v(xdut.xcore.xi.t) v(xdut.xcore.xq.t)
-  stop when time > 11n
-  tran 10p 101n
+  stop when time > 31n
+  tran 10p 121n
   alter @inzi[trrandom] = [ 2 1 0 0 0 ]
   alter @inzq[trrandom] = [ 2 1 0 0 0 ]
   delete all
@@ -103,9 +104,9 @@ foreach code 0 7
   * The last two 10 ns windows must agree: tank amplitude within 1 %, each
   * bias node within 2 mV and the I lead within 0.1 deg.
   set settled = 0
-  foreach tend 41n 46n 51n 56n 61n 66n 71n 76n 81n 86n 91n 96n 101n
+  foreach tend 41n 46n 51n 56n 61n 66n 71n 76n 81n 86n 91n 96n 101n 106n 111n 116n 121n
     if $settled = 0
-      if $tend ne 101n
+      if $tend ne 121n
         stop when time > $tend
       end
       resume
@@ -194,9 +195,9 @@ foreach code 0 7
   end
 
   if $settled = 0
-    set tread = 101n
+    set tread = 121n
     let bias_mv = 1000*bias_move
-    echo "code $code: not settled 100 ns after en, amplitude moved $&amp_move %, bias nodes $&bias_mv mV"
+    echo "code $code: not settled 120 ns after en, amplitude moved $&amp_move %, bias nodes $&bias_mv mV"
   end
 
   * bias points

@@ -205,13 +205,22 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - Tank wiring resistance and inductance reach no row under a
        capacitance-only extraction.
      - critical
-     - For the drawn core.
-     - not built yet (layout)
+     - Each tank node runs on a 10 um TopMetal2 spine from its inductor
+       port over its caps, 0.286 ohm a side to the farthest cap as the
+       layout script prints it. The inductor model holds the leads from
+       the core's edge (26 pH and 0.075 ohm a side), and the fixed cap was
+       trimmed on the extracted core.
+     - the layout script's estimate, and startup_time (top) and tune_low,
+       tune_high (tune) on the extracted core at four corners, .ci/run of
+       commit CICOMMIT
    * - R22
      - The first CPU budget did not close.
      - major
-     - Budget of 240 CPU minutes with everything built.
-     - CI wall time and bench CPU, .ci/run of commit cd43a8e
+     - Budget of 240 CPU minutes with everything built. The extracted
+       core's fingers are joined into the schematic's units, since one
+       transistor per finger would have made the core 1186 transistors.
+     - CI wall time and bench CPU with the extracted core, .ci/run of
+       commit CICOMMIT
    * - R23
      - The first start-up fix aimed at vpg's sink, not at the gate nodes.
      - major
@@ -236,7 +245,9 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - critical
      - A configuration of kind analog for the drawn core, with the tank rows
        on its extracted netlist.
-     - not built yet, listed in signoff/pending
+     - every row of signoff/powqo.toml on the extracted core, and DRC, LVS
+       and core_quadrature (core) in signoff/qvco_core.toml, .ci/run of
+       commit CICOMMIT
    * - C2
      - Without a coupling lag the Q-leading mode stays stable until the lag
        exceeds arcsin(m), 30 deg at m = 0.5.

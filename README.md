@@ -111,31 +111,33 @@ The commands below cover the work.
 
 ## 3 Results
 
-The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Every figure is from the schematic with estimated wire loads, none from an extracted layout, and all come from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit cd43a8e on a clean clone. Later commits change only documents and `signoff/pending`. Stretch rows gate nothing.
+The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Each figure comes from the extracted core (the drawn qvco_core with its wiring capacitance, every other block from its schematic), from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit CICOMMIT on a clean clone. The figure in brackets is the schematic's with estimated wire loads, from the `.ci/run` of commit cd43a8e. Stretch rows gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lo_swing_tt, lo_swing (%) | at least 90 | 105.6 | 107.0 | 102.9 | 105.1 |
-| tune_low (GHz) | at most 2.30 | 2.170 | 2.091 | 2.093 | 2.258 |
-| tune_high (GHz) | at least 2.58 | 2.766 | 2.699 | 2.680 | 2.857 |
-| tune_overlap (MHz) | at least 0 | 36.9 | 42.8 | 32.9 | 37.1 |
-| image_rejection (dB), worst of 16 | at least 26 | 36.6 | 34.9 | 35.1 | 38.0 |
-| startup_time (ns) | at most 100 | 29.3 | 32.5 | 55.4 | 20.6 |
-| quadrature_order (deg) | 85 to 95 | 90.08 | 90.01 | 89.98 | 89.94 |
-| pushing (MHz/V) | at most 40 | 28.9 | 36.7 | 21.1 | 29.5 |
-| divider_ratio | 15.99 to 16.01 | 16.0000 | 15.9999 | 16.0002 | 16.0000 |
-| power (mW), tt only | at most 10.5 | 9.75 | | | |
-| buffer_startup (ns) | at most 100 | 24.9 | 28.6 | 49.2 | 17.2 |
-| buffer_stability (deg) | at least 45 | 61.9 | 57.3 | 60.2 | 64.8 |
-| startup_quadrature (deg), project row | 85 to 95 | 89.94 | 89.96 | 90.04 | 89.90 |
-| divider_ratio_top, project row | 15.99 to 16.01 | 16.0001 | 16.0000 | 15.9999 | 16.0000 |
-| divider_range (GHz), project row | at least 3.0 | 3.2 | 3.0 | 3.0 | 3.2 |
-| dead_tank, project row | at most 0 | 0 | 0 | 0 | 0 |
+| lo_swing_tt, lo_swing (%) | at least 90 | 105.6 (105.6) | 106.9 (107.0) | 100.1 (102.9) | 105.0 (105.1) |
+| tune_low (GHz) | at most 2.30 | 2.162 (2.170) | 2.087 (2.091) | 2.087 (2.093) | 2.246 (2.258) |
+| tune_high (GHz) | at least 2.58 | 2.710 (2.766) | 2.657 (2.699) | 2.638 (2.680) | 2.786 (2.857) |
+| tune_overlap (MHz) | at least 0 | 30.9 (36.9) | 40.0 (42.8) | 26.3 (32.9) | 31.9 (37.1) |
+| image_rejection (dB), worst of 16 | at least 26 | 37.8 (36.6) | 33.0 (34.9) | 35.6 (35.1) | 38.4 (38.0) |
+| startup_time (ns) | at most 100 | 30.9 (29.3) | 33.5 (32.5) | 69.4 (55.4) | 21.2 (20.6) |
+| quadrature_order (deg) | 85 to 95 | 90.10 (90.08) | 90.16 (90.01) | 90.14 (89.98) | 90.21 (89.94) |
+| pushing (MHz/V) | at most 40 | 10.8 (28.9) | 23.7 (36.7) | 6.9 (21.1) | 16.0 (29.5) |
+| divider_ratio | 15.99 to 16.01 | 16.0000 (16.0000) | 15.9999 (15.9999) | 16.0002 (16.0002) | 16.0000 (16.0000) |
+| power (mW), tt only | at most 10.5 | 9.68 (9.75) | | | |
+| buffer_startup (ns) | at most 100 | 25.8 (24.9) | 29.7 (28.6) | 63.9 (49.2) | 17.2 (17.2) |
+| buffer_stability (deg) | at least 45 | 61.9 (61.9) | 57.3 (57.3) | 60.2 (60.2) | 64.8 (64.8) |
+| startup_quadrature (deg), project row | 85 to 95 | 90.15 (89.94) | 90.19 (89.96) | 90.13 (90.04) | 90.08 (89.90) |
+| divider_ratio_top, project row | 15.99 to 16.01 | 15.9999 (16.0001) | 16.0001 (16.0000) | 16.0042 (15.9999) | 16.0000 (16.0000) |
+| divider_range (GHz), project row | at least 3.0 | 3.2 (3.2) | 3.0 (3.0) | 3.2 (3.0) | 3.2 (3.2) |
+| dead_tank, project row | at most 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
 | detector_error (%), stretch | at most 15 | not read | not read | not read | not read |
 | phase_noise, stretch | at most -112 dBc/Hz | not built | | | |
 | model_frequency, sequencer rows | | not built | | | |
 
-Every locked row that is built is met at the four corners. Power at ss_cold, ss_hot and ff_cold is 8.05, 7.99 and 11.53 mW, and the 9.5 mW design target at tt is missed by 0.25 mW. The tail keeps 0.24 to 0.40 V 20 ns after en and 0.28 to 0.36 V in steady oscillation (top). Image rejection keeps 2.9 dB or more over the 32 dB design target at every corner, and pushing meets the 25 MHz/V target only at ss_hot. A second draw of 16 samples at ss_hot (`make irr-seed SEED=7 CORNER=ss_hot`, run on commit d4bf1ca) gave a figure in every sample, the worst 35.8 dB, with a phase-error sigma of 0.76 deg. divider_range reads 3.0 GHz at ss_hot, where the last run read 3.2, because the div bench now drives the taps with the tank's own amplitude and common-mode ripple (section 4).
+The core alone, `signoff run signoff/qvco_core.toml` in the same `.ci/run`, passes DRC and LVS, catches its planted layout fault, and holds core_quadrature at CORERANGE deg over codes 0 and 7 at the four corners.
+
+Every locked row that is built is met at the four corners on the extracted core. Both band edges keep at least 2 % margin (2.4 % at ff_cold, 2.2 % at ss_hot). Image rejection keeps 1.0 dB or more over the 32 dB design target, and pushing now meets its 25 MHz/V target at every corner. startup_time keeps 10.6 ns to its 80 ns target at ss_hot, where the wiring capacitance slowed the start by 14 ns. Power at ss_cold, ss_hot and ff_cold is 8.01, 7.94 and 11.40 mW, and the 9.5 mW design target at tt is missed by 0.18 mW. The tail keeps 0.25 to 0.39 V 20 ns after en and 0.28 to 0.35 V in steady oscillation (top). divider_ratio_top reads 16.0042 at ss_hot, farther from 16 than on the schematic, because at code 7 the tank reaches 90 % of its amplitude only at 69 ns and is still growing in the window from 70 ns where top counts, which moves the divider's delay. Its final amplitude there is 0.53 V peak to peak against 0.60 V on the schematic.
 
 The LO swing reads above 100 % of the supply because each output rings 30 to 50 mV beyond both rails at its edges, where the last stage's input edge couples into the mixer gates through its gate-drain capacitance. The figure is the smallest peak-to-peak swing of any LO output in any single tank cycle between 92 and 112 ns of the run, where en rises at 1 ns.
 
