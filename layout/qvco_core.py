@@ -338,28 +338,19 @@ def place_row(cell, kit, items, x_centre, y, gap=0.8):
 # Wells and taps
 # ---------------------------------------------------------------------------
 
-def ptap_strip(cell, kit, x0, x1, y, terminals, net="vss"):
-    """Substrate tie along a row, joined to net at both ends."""
+def tie_strip(cell, kit, kind, x0, x1, y, terminals, net):
+    """Substrate or well tie along a row, joined to net at both ends."""
+    # ntap1 draws a buried layer, which NBL.a wants 1 um wide
+    width = {"ptap1": 0.78, "ntap1": 1.0}[kind]
     x0, x1 = snap(x0 - 1.5), snap(x1 + 1.5)
     length = snap(x1 - x0)
-    device = kit.cell("ptap1", w="0.78u", l=f"{length:.3f}u")
+    device = kit.cell(kind, w=f"{width}u", l=f"{length:.3f}u")
     cell.add(gdstk.Reference(device, (x0 + length, y), rotation=math.pi / 2))
+    middle = y + width / 2
     for x in (x0 + 0.6, x1 - 0.6):
-        rect(cell, "via1", x - 0.095, y + 0.295, x + 0.095, y + 0.485)
-        rect(cell, "m2", x - STUB / 2, y + 0.245, x + STUB / 2, y + 0.535)
-    terminals.append(Terminal(net, [x0 + 0.6, x1 - 0.6], y + 0.535, False))
-
-
-def ntap_strip(cell, kit, x0, x1, y, terminals, net):
-    """Well tie along a row, 1 um wide, joined to net at both ends."""
-    x0, x1 = snap(x0 - 1.5), snap(x1 + 1.5)
-    length = snap(x1 - x0)
-    device = kit.cell("ntap1", w="1u", l=f"{length:.3f}u")
-    cell.add(gdstk.Reference(device, (x0 + length, y), rotation=math.pi / 2))
-    for x in (x0 + 0.6, x1 - 0.6):
-        rect(cell, "via1", x - 0.095, y + 0.405, x + 0.095, y + 0.595)
-        rect(cell, "m2", x - STUB / 2, y + 0.355, x + STUB / 2, y + 0.645)
-    terminals.append(Terminal(net, [x0 + 0.6, x1 - 0.6], y + 0.645, False))
+        rect(cell, "via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+        rect(cell, "m2", x - STUB / 2, middle - 0.145, x + STUB / 2, middle + 0.145)
+    terminals.append(Terminal(net, [x0 + 0.6, x1 - 0.6], middle + 0.145, False))
 
 
 # ---------------------------------------------------------------------------
@@ -473,9 +464,9 @@ def oscillator(library, kit):
         x0 = XO - row_width(items, gap) / 2
         x1 = x0 + row_width(items, gap)
         if tap == "ptap":
-            ptap_strip(cell, kit, x0, x1, row_y - 1.3, terminals)
+            tie_strip(cell, kit, "ptap1", x0, x1, row_y - 1.3, terminals, "vss")
         elif tap:
-            ntap_strip(cell, kit, x0, x1, row_y - 1.6, terminals, tap)
+            tie_strip(cell, kit, "ntap1", x0, x1, row_y - 1.6, terminals, tap)
         wiring.channel(terminals, bottom_nets, row_y - extra, False)
         state["y"] = wiring.channel(terminals, top_nets, top, True)
         return x0 - 2.5, row_y - 2.2, x1 + 2.5, top + 0.6
@@ -697,8 +688,8 @@ def build():
     terminals, top = place_row(core, kit, items, centre, inverter_y, gap=3.0)
     x0 = centre - row_width(items, 3.0) / 2
     x1 = x0 + row_width(items, 3.0)
-    ptap_strip(core, kit, x0 - 8.0, x0 - 2.0, inverter_y - 1.3, terminals)
-    ntap_strip(core, kit, x1 + 2.0, x1 + 8.0, inverter_y - 1.6, terminals, "vdd")
+    tie_strip(core, kit, "ptap1", x0 - 8.0, x0 - 2.0, inverter_y - 1.3, terminals, "vss")
+    tie_strip(core, kit, "ntap1", x1 + 2.0, x1 + 8.0, inverter_y - 1.6, terminals, "vdd")
     rect(core, "nwell", centre + 0.5, inverter_y - 2.2, x1 + 10.0, top + 0.6)
     top_wiring.channel(terminals, ["vss", "vdd"], inverter_y - 1.8, False)
     top_wiring.channel(terminals, ["en_b", "en"], top, True)

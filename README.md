@@ -76,17 +76,17 @@ The core, qvco_core without its inductors, is drawn by `layout/qvco_core.py` fro
 
 ![Drawn core](doc/plots/qvco_core_layout.png)
 
-The script prints the series resistance of each tank node from its inductor port to the farthest of its caps, at the extraction deck's high-end sheet resistance. The figures below come from the GDS of commit COMMIT and its extraction.
+The script prints the series resistance of each tank node from its inductor port to the farthest of its caps, at the extraction deck's high-end sheet resistance. The figures below come from the GDS of commit CICOMMIT and its extraction.
 
 | Figure | Value |
 |---|---|
-| Size | 219.2 x 354.7 um (77,760 um2 of drawn area) |
+| Size | 219.2 x 354.7 um (77,757 um2 of drawn area) |
 | Tank node series resistance, inductor port to farthest cap | 0.286 ohm a side (10 um spine, 132 um) |
-| Wiring capacitance of a tank node (ip, in) | 165 and 182 fF |
-| Wiring capacitance of the core, all nets | 2.96 pF |
-| Transistors as Magic extracts them, and with fingers joined | 1186, 85 |
+| Wiring capacitance of a tank node (ip, in) | 165 and 182 fF (20 fF estimated on the schematic) |
+| Wiring capacitance of the core, all nets | 2.88 pF |
+| Transistors as Magic extracts them, and joined into the schematic's units | 1186, 159 |
 
-Magic extracts capacitance only, so the inductor model holds the leads from the core's top edge to the spiral (50 um of TopMetal2 a side). It also gives every finger its own transistor, which would make every bench several times slower, so `tools/merge_fingers.py` joins fingers on the same four nets into one instance with `ng` fingers and keeps every capacitor. Both configurations simulate that netlist through their `extracted` key.
+Magic extracts capacitance only, so the inductor model holds the leads from the core's top edge to the spiral (50 um of TopMetal2 a side). It also gives every finger its own transistor, which would make every bench several times slower, so `tools/merge_fingers.py` joins the fingers on each set of four nets and splits them into as many instances as the schematic has there, so that each draws its own mismatch as the schematic's units do. It keeps every capacitor, and gives inner nets their schematic paths back (xi.t), so that benches probe the same vectors on both. Both configurations simulate that netlist through their `extracted` key.
 
 ## 2 Using it
 
@@ -182,4 +182,4 @@ The whole `.ci/run` of commit cd43a8e on a clean clone took 18.4 minutes on eigh
 
 ## 6 Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the drawn core with its configuration of kind analog (`signoff/qvco_core.toml`, whose row core_quadrature waits for the layout and `benches/core.sp`), the datasheet, and the faults that come with those parts. Outside the rows, four design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns, pushing reaches 28.9 and 36.7 MHz/V at tt and ss_cold against the 25 MHz/V target, and mode, push, div and det are over their CPU budget of one run at tt (section 5), although the whole `.ci/run` is within its aim. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
+`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the datasheet, and the faults that come with those parts. Outside the rows, these design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 on the schematic (`make startup-gain`, not run on the extracted core), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns (schematic), power at tt is 9.68 mW against 9.5, and several benches are over their CPU budget of one run at tt (section 5). The crossed corners of section 4 were run on the schematic only. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
