@@ -22,7 +22,7 @@ plots: tables
 doc-plots: tables
 	$(PYTHON) tools/plot_gmid.py --out doc/plots/gmid.png
 
-# drawn core, its extraction with parallel fingers joined, and its picture
+# drawn core, its extraction joined into the schematic's units, and its picture
 layout:
 	$(PYTHON) layout/qvco_core.py
 	signoff extract layout/extract.toml qvco_core

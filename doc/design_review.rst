@@ -212,7 +212,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        trimmed on the extracted core.
      - the layout script's estimate, and startup_time (top) and tune_low,
        tune_high (tune) on the extracted core at four corners, .ci/run of
-       commit CICOMMIT
+       commit 2602403
    * - R22
      - The first CPU budget did not close.
      - major
@@ -220,7 +220,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        core's fingers are joined into the schematic's units, since one
        transistor per finger would have made the core 1186 transistors.
      - CI wall time and bench CPU with the extracted core, .ci/run of
-       commit CICOMMIT
+       commit 2602403
    * - R23
      - The first start-up fix aimed at vpg's sink, not at the gate nodes.
      - major
@@ -247,7 +247,7 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        on its extracted netlist.
      - every row of signoff/powqo.toml on the extracted core, and DRC, LVS
        and core_quadrature (core) in signoff/qvco_core.toml, .ci/run of
-       commit CICOMMIT
+       commit 2602403
    * - C2
      - Without a coupling lag the Q-leading mode stays stable until the lag
        exceeds arcsin(m), 30 deg at m = 0.5.

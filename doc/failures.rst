@@ -462,7 +462,8 @@ core extracted 191 fF on ip and 212 fF on in, most of it the TopMetal2
 spines running the full height of the core and the 2.5 um tank tracks of
 the pair rows, and the varactor gate node carried 136 fF, mostly to the
 vtune well under its tracks. At tt the band fell from 2.170 to 2.766 GHz
-(schematic) to 2.108 to 2.595 GHz, and since the parasitics on the gate
+(schematic, .ci/run of commit cd43a8e) to 2.108 to 2.595 GHz (signoff sim
+of the tune bench), and since the parasitics on the gate
 and bank nodes compress the tuning range, trimming the fixed cap alone
 could not give both edges 2 % margin. The spines now narrow to 3 um below
 the caps, where they carry only the pairs' current, the tank tracks are
@@ -470,8 +471,9 @@ the caps, where they carry only the pairs' current, the tank tracks are
 nodes, 120 fF on the gate node), and the fixed cap went from 22 to 20 um
 a side (0.73 to 0.61 pF). With the inductor leads added (50 um of
 TopMetal2 a side, 26 pH and 0.075 ohm each), the extracted core tunes
-2.167 to 2.720 GHz at tt, and the worst edges are 2.251 GHz at ff_cold
-(2.2 % margin) and 2.646 GHz at ss_hot (2.6 % margin).
+2.162 to 2.710 GHz at tt, and the worst edges are 2.246 GHz at ff_cold
+(2.4 % margin) and 2.638 GHz at ss_hot (2.2 % margin), in the .ci/run of
+commit 2602403.
 
 34. Drawn core: one transistor per finger
 =========================================
@@ -482,12 +484,15 @@ schematic, 640 of them varactor fingers, and would have made every bench
 several times slower. A first fix joined every group of fingers on the same
 four nets into one instance. Image rejection on the extracted core then
 fell to 29.4 dB at ss_cold, with the phase-error sigma about 1.5 times the
-schematic's at every corner (1.77 against 1.19 deg at ss_cold), because the
-kit's models give each instance a length error of fixed sigma that does not
-shrink with its area, and one instance per pair half no longer averaged it
-over four units. ``tools/merge_fingers.py`` now splits each group into as
-many instances as the schematic has on those nets (159 transistors), and
-keeps every capacitor. Both configurations simulate that netlist through
+schematic's at every corner (1.77 against 1.19 deg at ss_cold, signoff run
+of the whole configuration outside CI), because the kit's models give each
+instance a length error of fixed sigma that does not shrink with its area,
+and one instance per pair half no longer averaged it over four units.
+``tools/merge_fingers.py`` now splits each group into as many instances as
+the schematic has on those nets (159 transistors), and keeps every
+capacitor. The sigma is back to 0.56 to 1.04 deg over the four corners
+(0.60 to 1.19 on the schematic) and the worst sample at ss_cold reads
+33.0 dB, in the .ci/run of commit 2602403. Both configurations simulate that netlist through
 their ``extracted`` key, which signoff matches against the schematic and
 Magic's capacitance.
 

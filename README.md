@@ -76,7 +76,7 @@ The core, qvco_core without its inductors, is drawn by `layout/qvco_core.py` fro
 
 ![Drawn core](doc/plots/qvco_core_layout.png)
 
-The script prints the series resistance of each tank node from its inductor port to the farthest of its caps, at the extraction deck's high-end sheet resistance. The figures below come from the GDS of commit CICOMMIT and its extraction.
+The script prints the series resistance of each tank node from its inductor port to the farthest of its caps, at the extraction deck's high-end sheet resistance. The figures below come from the GDS of commit 2602403 and its extraction.
 
 | Figure | Value |
 |---|---|
@@ -111,7 +111,7 @@ The commands below cover the work.
 
 ## 3 Results
 
-The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Each figure comes from the extracted core (the drawn qvco_core with its wiring capacitance, every other block from its schematic), from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit CICOMMIT on a clean clone. The figure in brackets is the schematic's with estimated wire loads, from the `.ci/run` of commit cd43a8e. Stretch rows gate nothing.
+The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Each figure comes from the extracted core (the drawn qvco_core with its wiring capacitance, every other block from its schematic), from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit 2602403 on a clean clone. The figure in brackets is the schematic's with estimated wire loads, from the `.ci/run` of commit cd43a8e. Later commits change only documents and comments. Stretch rows gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -135,7 +135,7 @@ The table below gives each row of `signoff/powqo.limits.toml` and the project's 
 | phase_noise, stretch | at most -112 dBc/Hz | not built | | | |
 | model_frequency, sequencer rows | | not built | | | |
 
-The core alone, `signoff run signoff/qvco_core.toml` in the same `.ci/run`, passes DRC and LVS, catches its planted layout fault, and holds core_quadrature at CORERANGE deg over codes 0 and 7 at the four corners.
+The core alone, `signoff run signoff/qvco_core.toml` in the same `.ci/run`, passes DRC and LVS, catches its planted layout fault, and holds core_quadrature at 90.07 to 90.12 deg over codes 0 and 7 at the four corners.
 
 Every locked row that is built is met at the four corners on the extracted core. Both band edges keep at least 2 % margin (2.4 % at ff_cold, 2.2 % at ss_hot). Image rejection keeps 1.0 dB or more over the 32 dB design target, and pushing now meets its 25 MHz/V target at every corner. startup_time keeps 10.6 ns to its 80 ns target at ss_hot, where the wiring capacitance slowed the start by 14 ns. Power at ss_cold, ss_hot and ff_cold is 8.01, 7.94 and 11.40 mW, and the 9.5 mW design target at tt is missed by 0.18 mW. The tail keeps 0.25 to 0.39 V 20 ns after en and 0.28 to 0.35 V in steady oscillation (top). divider_ratio_top reads 16.0042 at ss_hot, farther from 16 than on the schematic, because at code 7 the tank reaches 90 % of its amplitude only at 69 ns and is still growing in the window from 70 ns where top counts, which moves the divider's delay. Its final amplitude there is 0.53 V peak to peak against 0.60 V on the schematic.
 
@@ -163,22 +163,21 @@ Before commit 07b2520 the divider stopped at ss_hot_bcs, code 0 (2.88 GHz). Each
 
 ## 5 Benches
 
-Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit cd43a8e, with eight runs side by side on eight cores, beside the CPU budget of the plan for one run at tt. The column "tt, three at once" is the CPU time of the same bench at tt with only two other simulations beside it, taken on commit d4bf1ca, and the last column is tt in the `.ci/run` of commit 75df53e. The machine's speed varied between runs: the `.ci/run` of commit d4bf1ca, with the same top and tune decks, took 8.2 and 8.8 minutes for them at tt, and the push deck of 75df53e took 14.2 CPU minutes at tt by itself, against 12.0 in its own CI run. Only runs taken together compare. The RF section holds about 450 PSP transistors, and `[spice]` sets reltol to 1e-3.
+Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit 2602403, with eight runs side by side on eight cores, so about one CPU each, beside the CPU budget of the plan for one run at tt and the same bench at tt in the `.ci/run` of commit cd43a8e, on the schematic. The machine's speed varies between runs (the `.ci/run` of commit d4bf1ca took 8.2 and 8.8 minutes for the same top and tune decks at tt on the schematic), so only runs taken together compare. An earlier version of the core bench (noise off 10 ns after en), run at tt with two other simulations beside it, took 205 s on the extracted core and 188 s on the schematic, with 6 % more time points, so the extraction itself costs little. The RF section holds about 440 PSP transistors, 159 of them in the extracted core with its 1004 wiring capacitors, and `[spice]` sets reltol to 1e-3.
 
-| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | tt, three at once | Budget | CI of 75df53e, tt |
-|---|---|---|---|---|---|---|---|---|
-| top | whole macro from en, codes 0 and 7, 112 ns each | 5.0 min | 4.9 | 4.7 | 5.2 | 7.5 | 5 | 11.9 |
-| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.8 | 3.7 | 3.5 | 4.1 | | 3 | 3.8 |
-| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 5.5 | 5.3 | 4.7 | 5.9 | 8.6 | 8 | 16.8 |
-| irr | RF section at code 3, one sample, mean of 16 | 0.34 | 0.33 | 0.31 | 0.39 | | 0.6 | 0.63 |
-| push | RF section, codes that reach 2.44 GHz, 195 to 319 ns | 5.9 | 6.5 | 4.1 | 8.0 | 6.2 | 5 | 12.0 |
-| div | taps and div16 from a tank model, three frequencies and a dead tank | 1.05 | 0.92 | 1.03 | 1.13 | | 1 | 0.85 |
-| loops | AC loop gain of both self-biased stages | 1 s | under 1 s | 1 s | 1 s | | 0.2 | under 1 s |
-| det | RF section at three reference currents, 170 ns | 3.7 | 3.4 | 3.2 | 3.9 | | 2 | 3.7 |
+| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | Budget | CI of cd43a8e, tt |
+|---|---|---|---|---|---|---|---|
+| top | whole macro from en, codes 0 and 7, 112 ns each | 7.6 min | 7.5 | 6.8 | 7.8 | 5 | 5.0 |
+| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.3 | 3.3 | 3.0 | 3.8 | 3 | 3.8 |
+| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 9.2 | 8.2 | 7.2 | 9.4 | 8 | 5.5 |
+| irr | RF section at code 3, one sample, mean of 16 | 0.63 | 0.52 | 0.42 | 0.48 | 0.6 | 0.34 |
+| push | RF section, codes that reach 2.44 GHz | 7.9 | 8.1 | 7.2 | 4.5 | 5 | 5.9 |
+| div | taps and div16 from a tank model, three frequencies and a dead tank | 0.91 | 0.98 | 0.87 | 1.12 | 1 | 1.05 |
+| loops | AC loop gain of both self-biased stages | 1 s | 1 s | 1 s | 1 s | 0.2 | 1 s |
+| det | RF section at three reference currents, 170 ns | 3.9 | 3.6 | 3.3 | 3.9 | 2 | 3.7 |
+| core | RF section from en, codes 0 and 7, read once settled (configuration qvco_core) | 3.1 | 2.6 | 3.3 | 3.0 | 2 | |
 
-Three changes took the time down: top switches its start-up noise off 30 ns after en and tune holds each point for 16 ns (`doc/failures.rst`, entry 31), and push searches vtune from the top end of each code and reads the base in place (entry 30).
-
-The whole `.ci/run` of commit cd43a8e on a clean clone took 18.4 minutes on eight cores and 127 minutes of CPU, against the aim of 30 minutes. The `.ci/run` of commit d4bf1ca took 22.4 and 155, that of 75df53e 35.2 and 213, and the first cut 69.5 and 382. The spec check took 991 s of the last run. mode, push, div and det are still over their budgets of one run at tt.
+DRC of the core took 8 s, LVS 4 s and the extraction check 4 s, and its layout fault 6 s. The whole `.ci/run` of commit 2602403 on a clean clone took 25.7 minutes on eight cores and 173 minutes of CPU, against the budget of 45 minutes and 240 CPU minutes and the aim of 30 minutes. The spec check of `signoff/powqo.toml` took 1248 s and that of `signoff/qvco_core.toml` 201 s. The `.ci/run` of commit cd43a8e, on the schematic, took 18.4 minutes and 127 CPU minutes. top, tune, push, det and core are over their budgets of one run at tt.
 
 ## 6 Open items
 
