@@ -280,7 +280,7 @@ unless any of twelve bias nodes still moves.
 
 After the LO buffer change of entry 21 the mode bench gave no figure at
 ss_cold. At 12 ns, while the injection still forces the Q-leading mode, the
-code 7 run read a lead of 312.5 deg, because a Q buffer that is still
+code 7 run read a phase of 312.5 deg, because a Q buffer that is still
 starting missed a crossing, and the check that the run was really forced
 failed. The forced phase is now read at the tank nodes, and the figure
 after the start and after the bank step still at the buffer outputs. The
@@ -457,19 +457,21 @@ LVS on the bank nodes. Each cause was in the script.
 33. Drawn core: wiring capacitance ten times the estimate
 =========================================================
 
-The schematic carried 20 fF of wiring on each tank node. The first drawn
-core extracted 191 fF on ip and 212 fF on in, most of it the TopMetal2
+The schematic carried 20 fF of wiring on each tank node. Magic's
+extraction of the first drawing, which was not committed, gave 191 fF on ip
+and 212 fF on in, most of it the TopMetal2
 spines running the full height of the core and the 2.5 um tank tracks of
 the pair rows, and the varactor gate node carried 136 fF, mostly to the
 vtune well under its tracks. At tt the band fell from 2.170 to 2.766 GHz
-(schematic, .ci/run of commit cd43a8e) to 2.108 to 2.595 GHz (signoff sim
-of the tune bench), and since the parasitics on the gate
-and bank nodes compress the tuning range, trimming the fixed cap alone
+(schematic, .ci/run of commit cd43a8e) to 2.108 to 2.595 GHz (extracted,
+signoff sim of the tune bench), and since the parasitics on the gate and
+bank nodes compress the tuning range, trimming the fixed cap alone
 could not give both edges 2 % margin. The spines now narrow to 3 um below
 the caps, where they carry only the pairs' current, the tank tracks are
 1.2 um and the varactor gate tracks 0.8 um (164 and 182 fF on the tank
-nodes, 120 fF on the gate node), and the fixed cap went from 22 to 20 um
-a side (0.73 to 0.61 pF). With the inductor leads added (50 um of
+nodes and 120 fF on the gate node, extraction of commit 2602403), and the
+fixed cap went from 22 to 20 um a side (0.73 to 0.61 pF). With the wires
+from the core's edge to the inductor added to its model (50 um of
 TopMetal2 a side, 26 pH and 0.075 ohm each), the extracted core tunes
 2.162 to 2.710 GHz at tt, and the worst edges are 2.246 GHz at ff_cold
 (2.4 % margin) and 2.638 GHz at ss_hot (2.2 % margin), in the .ci/run of
@@ -490,11 +492,11 @@ instance a length error of fixed sigma that does not shrink with its area,
 and one instance per pair half no longer averaged it over four units.
 ``tools/merge_fingers.py`` now splits each group into as many instances as
 the schematic has on those nets (159 transistors), and keeps every
-capacitor. The sigma is back to 0.56 to 1.04 deg over the four corners
-(0.60 to 1.19 on the schematic) and the worst sample at ss_cold reads
-33.0 dB, in the .ci/run of commit 2602403. Both configurations simulate that netlist through
-their ``extracted`` key, which signoff matches against the schematic and
-Magic's capacitance.
+capacitor. In the .ci/run of commit 2602403 the extracted sigma is back to
+0.56 to 1.04 deg over the four corners (0.60 to 1.19 on the schematic, .ci/run
+of commit cd43a8e) and the worst sample at ss_cold reads 33.0 dB. Both
+configurations simulate that netlist through their ``extracted`` key, which
+signoff matches against the schematic and Magic's capacitance.
 
 35. Core bench ending at the noise cut
 ======================================
@@ -509,11 +511,34 @@ had settled. The condition is now deleted before every resume, as in top.
 
 meas keeps seven significant digits of its result, so a crossing time near
 100 ns is kept to 0.1 ps, which is 0.08 deg at 2.17 GHz. At tt and code 7
-top read 89.94 deg at 100 ns, where full-precision crossings of the same
+top read 89.94 deg at 100 ns (schematic, .ci/run of commit cd43a8e), where
+full-precision crossings of the same
 waveform give 89.97 deg, and single cycles at the LO outputs spread from
 89.97 to 90.07 deg at 10 ps steps. The core bench measures each Q crossing
 as a delay from its I crossing (trig and targ) and averages 16 tank cycles.
-Averaged over 90 to 110 ns after en at code 7, the tanks of its circuit lead
-by 90.011 deg and those of the whole macro by 90.013 deg. top and mode still
-read the lead from absolute crossing times, so their figures carry up to
-0.08 deg of this rounding.
+Averaged over 90 to 110 ns after en at code 7, I is ahead of Q by 90.011 deg
+at the tanks of its circuit and by 90.013 deg in the whole macro (schematic,
+signoff sim of top and core). top and mode still read the phase from
+absolute crossing times, so their figures carry up to 0.08 deg of this
+rounding.
+
+37. Benches lost the core's inner nodes on its extraction
+=========================================================
+
+The first run of every bench on the extracted core gave no figure for the
+rows of top and push at any corner, because they probe the tail node as
+``xdut.xrf.xcore.xi.t`` and Magic's flat netlist names it ``xi_t``.
+``tools/merge_fingers.py`` now gives each inner net its schematic path back
+(``xi.t``), which ngspice accepts as a node name, so the same probe reads
+the schematic and the extraction.
+
+38. Core bench start too slow at ss_hot
+=======================================
+
+To save time, the core bench once set its start-up noise to zero 10 ns
+after en instead of 30 ns. On the extracted core at ss_hot and code 7 the
+tanks had then not settled 100 ns after en, the end of the run, and the
+row got no figure there (signoff run of the configuration outside CI). The
+noise again stops 30 ns after en and the run may go on to 120 ns after en.
+At ss_hot and code 7 it now settles 95 ns after en (.ci/run of commit
+2602403).

@@ -90,7 +90,7 @@ Magic extracts capacitance only, so the inductor model holds the leads from the 
 
 ## 2 Using it
 
-The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff supplies the kit's device models, the corner, temperature, supply and mismatch seed, and the netlists of the leaf cells to every bench, so the decks in `benches/` include only the parent subcircuits. `make test` also needs the Python packages and system tools that `.ci/run` installs (numpy, matplotlib, pytest, patch and make). The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
+The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff supplies the kit's device models, the corner, temperature, supply and mismatch seed, and the netlists of the leaf cells to every bench, so the decks in `benches/` include only the parent subcircuits. `make test` also needs the Python packages and system tools that `.ci/run` installs (numpy, matplotlib, pytest, gdstk, patch and make), and the layout script needs KLayout's Python module. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
 
 The commands below cover the work.
 
@@ -98,7 +98,7 @@ The commands below cover the work.
 |---|---|
 | `make sim` | the whole circuit at typical through the top bench, about 8 minutes, printing each code's lines and the table of rows |
 | `make bench BENCH=tune CORNER=ss_hot` | one bench at one corner |
-| `make test` | the sizing tables and the gm/ID plot into `build/`, the unit tests, `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
+| `make test` | the sizing tables and the gm/ID plot into `build/`, the unit tests, the drawn core and its extraction (`make layout`), `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
 | `make crossed` | the benches top, tune, loops, div and det at the four crossed corners of `studies/crossed.toml`, outside CI |
 | `make irr-seed SEED=7 CORNER=ss_hot` | image rejection over another draw of 16 mismatch samples |
 | `make push-split` | supply pushing split by block supply at tt and ss_cold (about 40 CPU minutes a run) |
