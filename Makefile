@@ -7,9 +7,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SEED    ?= 7
 
-.PHONY: all tables plots doc-plots layout layout-plot sim bench crossed startup-gain irr-seed push-split unit signoff test clean
+.PHONY: all python-deps tables plots doc-plots layout layout-plot sim bench model-table crossed startup-gain irr-seed push-split unit signoff test clean
+
+EXTRACTED := build/extracted/qvco_core.merged.spice
 
 all: tables plots
+
+# Python packages that the scripts import, installed only when missing
+python-deps:
+	@$(PYTHON) -c "import numpy, matplotlib, gdstk, klayout.db, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib gdstk klayout pytest
 
 # sizing tables and their plot
 # The test build plots into build/, so that it never rewrites a tracked file.
@@ -23,17 +30,21 @@ doc-plots: tables
 	$(PYTHON) tools/plot_gmid.py --out doc/plots/gmid.png
 
 # drawn core, its extraction joined into the schematic's units, and its picture
-layout:
+# Every bench simulates the extracted core, so sim, bench and signoff need it.
+layout: python-deps
 	$(PYTHON) layout/qvco_core.py
 	signoff extract layout/extract.toml qvco_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/qvco_core.spice spice/qvco_core.spice build/extracted/qvco_core.merged.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/qvco_core.spice spice/qvco_core.spice $(EXTRACTED)
+
+$(EXTRACTED): layout/qvco_core.py layout/extract.toml spice/qvco_core.spice tools/merge_fingers.py
+	$(MAKE) layout
 
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py build/layout/qvco_core.gds doc/plots/qvco_core_layout.png
 
 # whole circuit at typical through the top bench
 # The per-code lines come from the run log, the rows from the table.
-sim:
+sim: $(EXTRACTED)
 	@mkdir -p build
 	@signoff sim signoff/powqo.toml top --corner $(CORNER) --out build/sim > build/sim.log 2>&1 \
 	    || { cat build/sim.log; exit 1; }
@@ -42,7 +53,7 @@ sim:
 	@cat build/sim/spec/table.md
 
 # one bench at one corner, e.g. make bench BENCH=tune CORNER=ss_hot
-bench:
+bench: $(EXTRACTED)
 	signoff sim signoff/powqo.toml $(BENCH) --corner $(CORNER)
 
 # crossed corners, outside CI
@@ -71,14 +82,24 @@ push-split:
 	signoff sim studies/push_split.toml push_split --corner tt,ss_cold \
 	    --at which=0,1 -j 2 --out build/push_split
 
-# unit tests; pytest's exit code 5 means no test was collected
-unit:
+# model parameters and the self-test frequency table at the four corners
+# The model bench compares its own block runs with the committed table, so
+# this is rerun after any change to the circuits that the model sees.
+model-table: $(EXTRACTED)
+	signoff sim signoff/powqo.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 4 \
+	    --out build/model_table || true
+	$(PYTHON) -m model.table build/model_table/spec/model
+
+# unit tests
+# pytest's exit code 5 means that no test was collected, which is a failure
+# here because the project has tests.
+unit: python-deps
 	@$(PYTHON) -m pytest -q tests; status=$$?; \
-	if [ $$status -eq 5 ]; then echo "pytest collected no test"; status=0; fi; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; \
 	exit $$status
 
 # every configuration, whole, then the open items
-signoff:
+signoff: $(EXTRACTED)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

@@ -542,3 +542,40 @@ row got no figure there (signoff run of the configuration outside CI). The
 noise again stops 30 ns after en and the run may go on to 120 ns after en.
 At ss_hot and code 7 it now settles 95 ns after en (.ci/run of commit
 2602403).
+
+39. Model bank taken bit by bit
+===============================
+
+The first model added the three bank bits, each measured alone against
+code 0. At tt the admittance runs on the extracted core gave 77.4, 151.0
+and 313.8 fF for the bits but 532.3 fF for code 7, 10 fF below their sum,
+so the model ran 0.3 % low at code 7 against the transistors while code 0
+agreed within 0.17 %. The bank capacitance of every code is now taken from
+its own admittance run, and the errors at the 16 points of the tune ladder
+lie between -0.15 and -0.23 % (model bench block runs and the tune bench
+at tt, extracted core, before the model bench was first run in CI).
+
+40. Model amplitude from the commutating limit
+==============================================
+
+The first model took the tank amplitude as (4/pi) I_tail over the running
+transconductance, as for a stage that commutates its whole tail current.
+With start-up gains of only 1.4 to 1.7 the pairs never commutate fully, so
+this put the amplitude 25 to 45 % high. At vtune 0.2 V, where the varactor's
+large-signal capacitance rises fastest with swing, the model then ran 0.5 to
+0.8 % low against 0.2 to 0.5 % at 0.9 V (tt, extracted core). The running
+transconductance now falls as g/sqrt(1 + (pi g A/(4 I))^2), which meets both
+the small-signal and the commutating limits, and the vtune dependence of the
+error is gone.
+
+41. Model comparison points read before vtune settled
+=====================================================
+
+The first transistor run of the model bench stepped vtune between every
+point with 12 ns holds. vtune comes through 1 kohm into the varactors' wells
+and settles with a time constant of about 3 ns and a slow tail, so five of
+the nine points at tt still moved 0.08 to 1.1 % between their two 5 ns
+windows. The points now follow codes 0, 3, 7 at 0.2 V, 7, 3, 0 at 0.55 V and
+0, 3, 7 at 0.9 V, so vtune moves twice and gets 22 ns each time. At ss_hot
+code 7, where the start-up gain is lowest, the tail node still moved 4 mV
+over 5 ns after 20 ns, so bit 2 rising now gets 30 ns. The run is 232 ns.

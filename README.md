@@ -88,6 +88,49 @@ The script prints the series resistance of each tank node from its inductor port
 
 Magic extracts capacitance only, so the inductor model holds the leads from the core's top edge to the spiral (50 um of TopMetal2 a side). It also gives every finger its own transistor, which would make every bench several times slower, so `tools/merge_fingers.py` joins the fingers on each set of four nets and splits them into as many instances as the schematic has there, so that each draws its own mismatch as the schematic's units do. It keeps every capacitor, and gives inner nets their schematic paths back (xi.t), so that benches probe the same vectors on both. Both configurations simulate that netlist through their `extracted` key.
 
+### 1.3 Model
+
+The Python model in `model/` gives the frequency, the I/Q error and the
+small-signal start-up gain of the core from the coupled-tank equations.
+Each tank is the inductor, a fixed capacitance that holds the extracted
+wiring, the devices and every load on the tank, the bank capacitance of the
+code, and the varactor branch (coupling cap in series with the varactor),
+whose capacitance is averaged over the swing by balancing the charge on
+both at every instant of a cycle. With Q = -j I, each tank obeys
+
+    Y_L(w) + G + jwC - k gm + j (k Yc + Yf) = 0
+
+where gm is the main pairs' transconductance, Yc the coupling pairs'
+transadmittance with its lag, Yf the coupling that no device drives, and k
+the ratio of the running to the small-signal transconductance. The real
+part sets k, and its inverse at small signal is the start-up gain. The
+imaginary part sets the frequency, which lies above the tank's own
+resonance by about m cos(phi)/(1 + m sin(phi))/(2Q). The amplitude follows
+from k with a pair transconductance that falls as
+g/sqrt(1 + (pi g A/(4 I))^2). The same equations, solved for both tanks
+together with a mismatch in capacitance, loss, main or coupling
+transconductance, give the I/Q gain and phase error.
+
+Every parameter comes from block runs at the same corner, made by the model
+bench (`python3 -m model.bench`) on the RF section with the extracted core.
+
+| Parameter | Block run |
+|---|---|
+| L, its series R and port capacitance | AC of the inductor cell, 2.0 to 3.0 GHz |
+| fixed capacitance and coupling cap | AC of the RF section at its bias point, I tank driven and Q tank held, vtune swept from -0.3 to 1.3 V, line fit of tank capacitance against the varactor gate's divider ratio |
+| varactor C-V curve | the same sweep, Cv = Cc (1 - k)/k |
+| bank capacitance and loss of every code | the same AC at each code, vtune 0.55 V |
+| gm, tank loss without transconductance | the same AC with the pair and coupling gates cut from the tanks for AC |
+| coupling transadmittance and lag | current into the held Q tank |
+| tail current | operating point |
+
+`model/frequency_table.txt` holds the frequency of every code at the
+self-test's vtune of 0.55 V at each corner, for the sequencer's testbench.
+It is written by `model/table.py` from `model/parameters.json`, the
+parameters that the model bench printed at each corner (`make model-table`).
+The model bench fails its row model_table when its own block runs no longer
+give those frequencies, and then skips its transistor points.
+
 ## 2 Using it
 
 The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff supplies the kit's device models, the corner, temperature, supply and mismatch seed, and the netlists of the leaf cells to every bench, so the decks in `benches/` include only the parent subcircuits. `make test` also needs the Python packages and system tools that `.ci/run` installs (numpy, matplotlib, pytest, gdstk, patch and make), and the layout script needs KLayout's Python module. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
@@ -103,6 +146,7 @@ The commands below cover the work.
 | `make irr-seed SEED=7 CORNER=ss_hot` | image rejection over another draw of 16 mismatch samples |
 | `make push-split` | supply pushing split by block supply at tt and ss_cold (about 40 CPU minutes a run) |
 | `make startup-gain CORNER=ss_hot` | small-signal start-up gain of the core at its bias point |
+| `make model-table` | runs the model bench at the four corners and rewrites `model/parameters.json` and `model/frequency_table.txt` from its block runs |
 | `make layout` | draws the core into `build/layout/qvco_core.gds`, extracts it and joins its fingers |
 | `make layout-plot` | rewrites `doc/plots/qvco_core_layout.png` |
 | `make doc-plots` | rewrites `doc/plots/gmid.png` |
