@@ -10,7 +10,9 @@ it and who read only the requirements and the plan. They worked concrete
 cases by hand from the kit's data, with no circuit simulation, and reported
 the faults below. A second reading of the plan and the requirements gave the
 cases C1 to C4. The first cut was then reviewed from its netlists, its
-waveforms and runs outside CI, which gave R13 to R25. The plan was corrected
+waveforms and runs outside CI, which gave R13 to R25, and the drawn core
+from its netlists, layout and runs outside CI, which gave R26 and R27. The
+plan was corrected
 for each finding, and no limit of the specification was eased. A finding
 marked open has no passing run yet.
 
@@ -63,7 +65,8 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - major
      - The model takes the coupled-tank equations. The tank span is widened
        to about 2.15 to 2.75 GHz at typical.
-     - tune rows at every corner, model_frequency (model not built yet)
+     - tune rows at every corner, and model_frequency (model) at four
+       corners, worst 0.41 % at ff_cold, .ci/run of commit 59a88aa
    * - R5
      - Holding 0.15 V across a 1.8 mA tail needs several pF of tail gate. A
        50 uA reference slews it in 45 to 310 ns.
@@ -75,9 +78,10 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - A slow varactor bias drifts the frequency by up to 1.4 % under the
        benches.
      - major
-     - Varactor bias resistors are 8 kohm, 16 ns with the gate. Frequency
-       points count only once two 20 ns windows agree within 0.05 %.
-     - tune drift check
+     - Varactor bias resistors were 8 kohm in the first cut and are 1 kohm
+       since R13, about 3 ns with the gate. Frequency points count only once
+       two windows agree within 0.05 %.
+     - tune and model drift checks
    * - R7
      - Per-instance length and width mismatch of the coupling-to-main ratio
        gives about (dm/m)/(2m) of phase error, which at m = 0.3 misses 26 dB.
@@ -118,8 +122,10 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - A 100 kohm varactor resistor adds frequency noise that .noise at the
        bias point does not show.
      - major
-     - Varactor resistors are 8 kohm. The model will add the Kvco term.
-     - phase_noise (pnoise, not built yet)
+     - Varactor resistors are 1 kohm. The model adds the Kvco term of vtune
+       and of each varactor gate to its Leeson estimate.
+     - phase_noise (pnoise) at four corners, .ci/run of commit 59a88aa, and
+       the frequency-noise tests of ``tests/test_pnoise.py``
    * - R13
      - Start-up was held by bias settling, not by the core's gain. At en the
        tanks' common-mode step kicked the AC-coupled PMOS gate nodes from
@@ -220,7 +226,8 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        core's fingers are joined into the schematic's units, since one
        transistor per finger would have made the core 1186 transistors.
      - CI wall time and bench CPU with the extracted core, .ci/run of
-       commit 2602403
+       commit 2602403, and with the model and pnoise benches and the model
+       fault, .ci/run of commit 59a88aa
    * - R23
      - The first start-up fix aimed at vpg's sink, not at the gate nodes.
      - major
@@ -239,6 +246,22 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - major
      - Transient split with each block on its own supply, section 3.
      - ``make push-split``, section 3
+   * - R26
+     - The start-up margin at the hot corner is thin. At ss_hot and code 7
+       the small-signal start-up gain was 1.15 on the schematic against the
+       plan's 2, and the extraction slowed the start from 55.4 to 69.4 ns.
+     - major
+     - Not fixed yet. The model prints the start-up gain at every code and
+       both vtune ends at every corner, on the extracted core: 1.10 at
+       ss_hot and code 7, 1.33 at ss_cold, 1.37 at tt and 1.62 at ff_cold.
+     - model bench log and startup_time (top) at ss_hot, .ci/run of commit
+       59a88aa
+   * - R27
+     - ``make unit`` turned pytest's exit code 5 (no test collected) into a
+       pass, so a moved test folder would pass CI.
+     - major
+     - Exit code 5 fails ``make unit``.
+     - ``make unit`` in the .ci/run of commit 59a88aa
    * - C1
      - Every row is judged on schematics, so extra layout capacitance or
        unequal I and Q routing would pass unseen.

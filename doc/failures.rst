@@ -563,7 +563,8 @@ transconductance, as for a stage that commutates its whole tail current.
 With start-up gains of only 1.4 to 1.7 the pairs never commutate fully, so
 this put the amplitude 25 to 45 % high. At vtune 0.2 V, where the varactor's
 large-signal capacitance rises fastest with swing, the model then ran 0.5 to
-0.8 % low against 0.2 to 0.5 % at 0.9 V (tt, extracted core). The running
+0.8 % low against 0.2 to 0.5 % at 0.9 V (block runs of the model bench and
+the tune bench at tt on the extracted core, outside CI). The running
 transconductance now falls as g/sqrt(1 + (pi g A/(4 I))^2), which meets both
 the small-signal and the commutating limits, and the vtune dependence of the
 error is gone.
@@ -575,7 +576,10 @@ The first transistor run of the model bench stepped vtune between every
 point with 12 ns holds. vtune comes through 1 kohm into the varactors' wells
 and settles with a time constant of about 3 ns and a slow tail, so five of
 the nine points at tt still moved 0.08 to 1.1 % between their two 5 ns
-windows. The points now follow codes 0, 3, 7 at 0.2 V, 7, 3, 0 at 0.55 V and
-0, 3, 7 at 0.9 V, so vtune moves twice and gets 22 ns each time. At ss_hot
-code 7, where the start-up gain is lowest, the tail node still moved 4 mV
-over 5 ns after 20 ns, so bit 2 rising now gets 30 ns. The run is 232 ns.
+windows (the points deck run alone at tt and ss_hot, outside CI). The points
+now follow codes 0, 3, 7 at 0.2 V, 7, 3, 0 at 0.55 V and 0, 3, 7 at 0.9 V,
+so vtune moves twice and gets 22 ns each time. At ss_hot code 7, where the
+start-up gain is lowest, the tail node still moved 4 mV over 5 ns after 20
+ns, so bit 2 rising now gets 30 ns, and the code steps from 0 to 3 get 20
+ns. The run is 240 ns, and every point settles at the four corners in the
+.ci/run of commit 59a88aa.

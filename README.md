@@ -133,13 +133,13 @@ give those frequencies, and then skips its transistor points.
 
 ## 2 Using it
 
-The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff supplies the kit's device models, the corner, temperature, supply and mismatch seed, and the netlists of the leaf cells to every bench, so the decks in `benches/` include only the parent subcircuits. `make test` also needs the Python packages and system tools that `.ci/run` installs (numpy, matplotlib, pytest, gdstk, patch and make), and the layout script needs KLayout's Python module. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
+The project needs `signoff`, the sign-off tool of this flow, with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. signoff supplies the kit's device models, the corner, temperature, supply and mismatch seed, and the netlists of the leaf cells to every bench, so the decks in `benches/` include only the parent subcircuits. `make test` also needs the system tools that `.ci/run` installs (patch and make). The Makefile installs the Python packages that its scripts import (numpy, matplotlib, gdstk, KLayout's module and pytest) when they are missing. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, the one list of open items, which also names each part of the specification that is not built yet.
 
 The commands below cover the work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole circuit at typical through the top bench, about 8 minutes, printing each code's lines and the table of rows |
+| `make sim` | the whole circuit at typical through the top bench, about 9 minutes, printing each code's lines and the table of rows; it draws and extracts the core first when that is missing |
 | `make bench BENCH=tune CORNER=ss_hot` | one bench at one corner |
 | `make test` | the sizing tables and the gm/ID plot into `build/`, the unit tests, the drawn core and its extraction (`make layout`), `signoff run` on every configuration in `signoff/`, and `signoff/pending` |
 | `make crossed` | the benches top, tune, loops, div and det at the four crossed corners of `studies/crossed.toml`, outside CI |
@@ -155,7 +155,7 @@ The commands below cover the work.
 
 ## 3 Results
 
-The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Each figure comes from the extracted core (the drawn qvco_core with its wiring capacitance, every other block from its schematic), from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit 2602403 on a clean clone. The figure in brackets is the schematic's with estimated wire loads, from the `.ci/run` of commit cd43a8e. Later commits change only documents and comments. Stretch rows gate nothing.
+The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Each figure comes from the extracted core (the drawn qvco_core with its wiring capacitance, every other block from its schematic), from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit 59a88aa on a clean clone. The rows that the earlier `.ci/run` of commit 2602403 also held gave the same figures there. The model rows come from the model with its parameters fitted to block runs on the same extracted RF section, and the phase noise is a Leeson estimate from the model. The figure in brackets is the schematic's with estimated wire loads, from the `.ci/run` of commit cd43a8e. Stretch rows gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -175,13 +175,17 @@ The table below gives each row of `signoff/powqo.limits.toml` and the project's 
 | divider_ratio_top, project row | 15.99 to 16.01 | 15.9999 (16.0001) | 16.0001 (16.0000) | 16.0042 (15.9999) | 16.0000 (16.0000) |
 | divider_range (GHz), project row | at least 3.0 | 3.2 (3.2) | 3.0 (3.0) | 3.2 (3.0) | 3.2 (3.2) |
 | dead_tank, project row | at most 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| model_frequency (%), model against transistors | at most 1.5 | 0.22 | 0.16 | 0.07 | 0.41 |
+| model_table (%), project row | at most 0.05 | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
+| phase_noise (dBc/Hz), stretch, Leeson estimate from the model | at most -112 | -115.96 | -115.72 | -112.16 | -118.45 |
 | detector_error (%), stretch | at most 15 | not read | not read | not read | not read |
-| phase_noise, stretch | at most -112 dBc/Hz | not built | | | |
-| model_frequency, sequencer rows | | not built | | | |
+| sequencer rows | | not built | | | |
 
 The core alone, `signoff run signoff/qvco_core.toml` in the same `.ci/run`, passes DRC and LVS, catches its planted layout fault, and holds core_quadrature at 90.07 to 90.12 deg over codes 0 and 7 at the four corners.
 
 Every locked row that is built is met at the four corners on the extracted core. Both band edges keep at least 2 % margin (2.4 % at ff_cold, 2.2 % at ss_hot). Image rejection keeps 1.0 dB or more over the 32 dB design target, and pushing now meets its 25 MHz/V target at every corner. startup_time keeps 10.6 ns to its 80 ns target at ss_hot, where the wiring capacitance slowed the start by 14 ns. Power at ss_cold, ss_hot and ff_cold is 8.01, 7.94 and 11.40 mW, and the 9.5 mW design target at tt is missed by 0.18 mW. The tail keeps 0.25 to 0.39 V 20 ns after en and 0.28 to 0.35 V in steady oscillation (top). divider_ratio_top reads 16.0042 at ss_hot, farther from 16 than on the schematic, because at code 7 the tank reaches 90 % of its amplitude only at 69 ns and is still growing in the window from 70 ns where top counts, which moves the divider's delay. Its final amplitude there is 0.53 V peak to peak against 0.60 V on the schematic.
+
+The model runs 0.07 to 0.41 % from the transistors at every corner, inside the 0.5 % aim, and the worst point at each corner is code 7 at 0.55 V (tt, -0.22 %), code 7 at 0.9 V (ss_cold, -0.16 %), code 7 at 0.2 V (ss_hot, +0.07 %) and code 7 at 0.55 V (ff_cold, -0.41 %). Its small-signal start-up gain is lowest at code 7, where it is 1.37 at tt, 1.33 at ss_cold, 1.10 at ss_hot and 1.62 at ff_cold, against 1.66, 1.69, 1.44 and 1.84 at code 0. model_table is the rounding of the committed table to 10 kHz. The phase-noise estimate leaves out flicker upconversion and the PMOS gate bias nodes, whose frequency sensitivity the model does not hold, and takes the two tanks' noise as uncorrelated.
 
 The LO swing reads above 100 % of the supply because each output rings 30 to 50 mV beyond both rails at its edges, where the last stage's input edge couples into the mixer gates through its gate-drain capacitance. The figure is the smallest peak-to-peak swing of any LO output in any single tank cycle between 92 and 112 ns of the run, where en rises at 1 ns.
 
@@ -207,22 +211,24 @@ Before commit 07b2520 the divider stopped at ss_hot_bcs, code 0 (2.88 GHz). Each
 
 ## 5 Benches
 
-Each bench is a plain ngspice deck in `benches/`. The table gives what it runs and the wall time of one run in the `.ci/run` of commit 2602403, with eight runs side by side on eight cores, so about one CPU each, beside the CPU budget of the plan for one run at tt and the same bench at tt in the `.ci/run` of commit cd43a8e, on the schematic. The machine's speed varies between runs (the `.ci/run` of commit d4bf1ca took 8.2 and 8.8 minutes for the same top and tune decks at tt on the schematic), so only runs taken together compare. An earlier version of the core bench (noise off 10 ns after en), run at tt with two other simulations beside it, took 205 s on the extracted core and 188 s on the schematic, with 6 % more time points, so the extraction itself costs little. The RF section holds about 440 PSP transistors, 159 of them in the extracted core with its 1004 wiring capacitors, and `[spice]` sets reltol to 1e-3.
+Each bench is a plain ngspice deck in `benches/`, except model and pnoise, which are Python commands that write their own decks from `model/decks/`. The table gives what each runs and the wall time of one run in the `.ci/run` of commit 59a88aa, with eight runs side by side on eight cores, so about one CPU each, beside the CPU budget of the plan for one run at tt and the same bench in the `.ci/run` of commit 2602403 at tt. The machine's speed varies between runs, and every bench that both runs hold took 8 to 73 % longer in the later one on the same decks, so only runs taken together compare. The RF section holds about 440 PSP transistors, 159 of them in the extracted core with its 1004 wiring capacitors, and `[spice]` sets reltol to 1e-3.
 
-| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | Budget | CI of cd43a8e, tt |
+| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | Budget | CI of 2602403, tt |
 |---|---|---|---|---|---|---|---|
-| top | whole macro from en, codes 0 and 7, 112 ns each | 7.6 min | 7.5 | 6.8 | 7.8 | 5 | 5.0 |
-| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.3 | 3.3 | 3.0 | 3.8 | 3 | 3.8 |
-| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 9.2 | 8.2 | 7.2 | 9.4 | 8 | 5.5 |
-| irr | RF section at code 3, one sample, mean of 16 | 0.63 | 0.52 | 0.42 | 0.48 | 0.6 | 0.34 |
-| push | RF section, codes that reach 2.44 GHz | 7.9 | 8.1 | 7.2 | 4.5 | 5 | 5.9 |
-| div | taps and div16 from a tank model, three frequencies and a dead tank | 0.91 | 0.98 | 0.87 | 1.12 | 1 | 1.05 |
+| top | whole macro from en, codes 0 and 7, 112 ns each | 9.4 min | 9.5 | 8.6 | 9.5 | 5 | 7.6 |
+| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 5.7 | 5.5 | 4.9 | 6.2 | 3 | 3.3 |
+| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 10.4 | 9.8 | 9.0 | 11.4 | 8 | 9.2 |
+| irr | RF section at code 3, one sample, mean of 16 | 0.68 | 0.70 | 0.62 | 0.60 | 0.6 | 0.63 |
+| push | RF section, codes that reach 2.44 GHz | 11.9 | 12.4 | 11.3 | 7.3 | 5 | 7.9 |
+| div | taps and div16 from a tank model, three frequencies and a dead tank | 1.5 | 1.2 | 1.4 | 1.6 | 1 | 0.91 |
 | loops | AC loop gain of both self-biased stages | 1 s | 1 s | 1 s | 1 s | 0.2 | 1 s |
-| det | RF section at three reference currents, 170 ns | 3.9 | 3.6 | 3.3 | 3.9 | 2 | 3.7 |
-| core | RF section from en, codes 0 and 7, read once settled (configuration qvco_core) | 3.1 | 2.6 | 3.3 | 3.0 | 2 | |
+| det | RF section at three reference currents, 170 ns | 6.0 | 5.6 | 4.8 | 6.0 | 2 | 3.9 |
+| model | block runs on the RF section (35 operating points with AC), then the RF section from en over nine points, 240 ns | 9.1 | 8.6 | 8.0 | 9.7 | 5 | |
+| pnoise | .noise of the RF section at one bias point, Leeson estimate from the stored parameters | 9 s | 11 s | 9 s | 9 s | 0.5 | |
+| core | RF section from en, codes 0 and 7, read once settled (configuration qvco_core) | 5.2 | 4.5 | 5.4 | 5.2 | 2 | 3.1 |
 
-DRC of the core took 8 s, LVS 4 s and the extraction check 4 s, and its layout fault 6 s. The whole `.ci/run` of commit 2602403 on a clean clone took 25.7 minutes on eight cores and 173 minutes of CPU, against the budget of 45 minutes and 240 CPU minutes and the aim of 30 minutes. The spec check of `signoff/powqo.toml` took 1248 s and that of `signoff/qvco_core.toml` 201 s. The `.ci/run` of commit cd43a8e, on the schematic, took 18.4 minutes and 127 CPU minutes. top, tune, push, det and core are over their budgets of one run at tt.
+The model bench's block runs take about 25 s of it at tt, and its nine transistor points the rest. vtune comes through 1 kohm and settles with a slow tail, so the points move it only twice and still need 240 ns, which puts the bench over its budget of 5 CPU minutes a corner (6 minutes at tt with nothing else running, 9.1 minutes in CI). Its fault stops after the block runs, so both circuit faults together took 84 s. DRC of the core took 12 s, LVS 5 s and the extraction check 5 s. The whole `.ci/run` of commit 59a88aa on a clean clone took 41.2 minutes on eight cores and 277 minutes of CPU, against the budget of 45 minutes and 240 CPU minutes and the aim of 30 minutes. The spec check of `signoff/powqo.toml` took 2009 s and that of `signoff/qvco_core.toml` 330 s. The `.ci/run` of commit 2602403 took 25.7 minutes and 173 CPU minutes. Every bench but loops and pnoise is over its budget of one run at tt, and the CPU budget of the whole run is exceeded by 37 minutes.
 
 ## 6 Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the Python model, the phase-noise estimate, the self-test sequencer with its flow, the datasheet, and the faults that come with those parts. Outside the rows, these design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.15 against 2 on the schematic (`make startup-gain`, not run on the extracted core), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns (schematic), power at tt is 9.68 mW against 9.5, and several benches are over their CPU budget of one run at tt (section 5). The crossed corners of section 4 were run on the schematic only. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
+`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet: the self-test sequencer with its flow, the datasheet, and the logic fault. The detector's stretch row is not read yet. Outside the rows, these design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.10 against 2 on the extracted core (model bench), 1.15 on the schematic (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns (schematic), power at tt is 9.68 mW against 9.5, the CI run exceeds 30 minutes and 240 CPU minutes, and most benches are over their CPU budget of one run at tt (section 5). The crossed corners of section 4 were run on the schematic only. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
