@@ -84,7 +84,10 @@ push-split:
 
 # model parameters and the self-test frequency table at the four corners
 # The model bench compares its own block runs with the committed table, so
-# this is rerun after any change to the circuits that the model sees.
+# this is rerun after any change to the circuits that the model sees. The
+# bench fails against a stale or missing table after writing its
+# parameters, so its verdict is ignored here and model.table fails instead
+# when a corner wrote none.
 model-table: $(EXTRACTED)
 	signoff sim signoff/powqo.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 4 \
 	    --out build/model_table || true

@@ -286,9 +286,8 @@ def oscillation(params, code, vtune, iterations=8):
 MISMATCH_KEYS = ("capacitance", "loss", "main", "coupling")
 
 
-def _running_scale(params, omega, gain, amplitude):
-    drive = abs(gain)
-    return 1.0/np.sqrt(1.0 + (np.pi*drive*amplitude/(4.0*params["tail_current"]))**2)
+def _running_scale(params, gain, amplitude):
+    return 1.0/np.sqrt(1.0 + (np.pi*abs(gain)*amplitude/(4.0*params["tail_current"]))**2)
 
 
 def _residual(params, code, vtune, share, state):
@@ -303,7 +302,7 @@ def _residual(params, code, vtune, share, state):
         capacitance, loss = tank(params, code, vtune, omega, amplitude)
         main = g_main*part["main"]
         couple = coupling*part["coupling"]
-        scale = _running_scale(params, omega, main + 1j*couple, amplitude)
+        scale = _running_scale(params, main + 1j*couple, amplitude)
         own = inductor + loss*part["loss"] + 1j*omega*capacitance*part["capacitance"] - scale*main
         rows.append((own, scale*couple + feed))
     (own_i, couple_i), (own_q, couple_q) = rows
