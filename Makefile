@@ -3,11 +3,11 @@
 # ---------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SEED    ?= 7
 
-.PHONY: all python-deps tables plots doc-plots layout layout-plot sim bench model-table dead-tank-table seq-tb seq-flow crossed startup-gain irr-seed push-split unit signoff test clean
+.PHONY: all python-deps tables plots doc-plots datasheet layout layout-plot sim bench model-table dead-tank-table seq-tb seq-flow crossed startup-gain irr-seed push-split supply unit signoff test clean
 
 EXTRACTED := build/extracted/qvco_core.merged.spice
 
@@ -28,6 +28,27 @@ plots: tables
 
 doc-plots: tables
 	$(PYTHON) tools/plot_gmid.py --out doc/plots/gmid.png
+
+# results tables and curves of the datasheet from one sign-off run, e.g.
+# make datasheet RUN_NAME="the .ci/run of commit 3aa4869"
+# RUN_NAME names the run in the sentence above each table, so it has no
+# default. The GDS must be the one that the run signed off. The supply
+# table comes from a run of studies/supply.toml (SUPPLY_RUN=build/supply),
+# named by SUPPLY_RUN_NAME, and is needed only where a file holds its table.
+RUN             ?= build/signoff
+SUPPLY_RUN      ?=
+SUPPLY_RUN_NAME ?=
+DATASHEET_MD    ?= README.md
+DATASHEET_RST   ?= doc/datasheet.rst
+DATASHEET_PLOTS ?= doc/plots
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME, e.g. RUN_NAME=\"the .ci/run of commit 3aa4869\""; exit 1; }
+	$(PYTHON) tools/results_tables.py --run $(RUN) --run-name "$(RUN_NAME)" \
+	    $(if $(SUPPLY_RUN),--supply $(SUPPLY_RUN) --supply-run-name "$(SUPPLY_RUN_NAME)") \
+	    --markdown $(DATASHEET_MD) --rst $(DATASHEET_RST)
+	$(PYTHON) tools/plot_datasheet.py --spec $(RUN)/powqo/spec --out $(DATASHEET_PLOTS)
+	$(PYTHON) tools/plot_layout.py build/layout/qvco_core.gds $(DATASHEET_PLOTS)/qvco_core_layout.png
 
 # drawn core, its extraction joined into the schematic's units, and its picture
 # Every bench simulates the extracted core, so sim, bench and signoff need it.
@@ -82,6 +103,11 @@ push-split:
 	signoff sim studies/push_split.toml push_split --corner tt,ss_cold \
 	    --at which=0,1 -j 2 --out build/push_split
 
+# supply current in every state, a study outside CI recorded in the datasheet
+supply: $(EXTRACTED)
+	signoff sim studies/supply.toml supply --corner tt,ss_cold,ss_hot,ff_cold -j 4 \
+	    --out build/supply
+
 # model parameters and the self-test frequency table at the four corners
 # The model bench compares its own block runs with the committed table, so
 # this is rerun after any change to the circuits that the model sees. The
@@ -115,10 +141,17 @@ unit: python-deps
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; \
 	exit $$status
 
-# every configuration, whole, then the open items
+# every configuration, whole and side by side, then the open items
+# The core's configuration fills the cores that the macro's last runs leave
+# idle. Each log is printed whole once both have finished.
 signoff: $(EXTRACTED)
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo; echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -2,10 +2,13 @@ POWQO det: peak detector against the tank amplitude
 * ---------------------------------------------------------------------------
 * det.sp  detector reading at three tank amplitudes
 * ---------------------------------------------------------------------------
-* The amplitude is moved by stepping the reference current through 35, 50
-* and 65 uA in one run, rising so that the held peak only has to charge. The
-* reading det_out - det_ref is compared with the single-ended peak of ip,
-* once two 10 ns windows of the reading agree within 2 mV.
+* The amplitude is moved by stepping the reference current through 50, 65
+* and 80 uA in one run, rising so that the held nodes only have to charge.
+* The reading det_out - det_ref is compared with the single-ended peak of
+* ip once det_out, det_ref and the tank amplitude have each stopped moving
+* over two 10 ns windows. The difference alone is not enough, because both
+* pins can slew down together at the sink current and hold a steady but
+* wrong difference.
 
 .include ../spice/qvco_rf.spice
 
@@ -14,7 +17,7 @@ POWQO det: peak detector against the tank amplitude
 * supplies and inputs
 * ---------------------------------------------------------------------------
 Vdd     vdd     0   {vdd}
-Iref    iref    0   pwl(0 35u 70n 35u 70.1n 50u 120n 50u 120.1n 65u)
+Iref    iref    0   pwl(0 50u 110n 50u 110.1n 65u 155n 65u 155.1n 80u)
 Ven     en_s    0   pulse(0 {vdd} 1n 100p 100p 1 2)
 Ren     en_s    en  500
 Vtest   test_s  0   {vdd}
@@ -51,32 +54,44 @@ set num_threads=1
 set found = 0
 set worst = 0
 save v(xdut.ip) v(det_out) v(det_ref)
-tran 10p 170n 40n
+tran 10p 200n 50n
 let reading = v(det_out) - v(det_ref)
 
-foreach tend 70n 120n 170n
+foreach tend 110n 155n 200n
   let from1 = $tend - 20n
   let from2 = $tend - 10n
-  let vmax = -1
-  let vmin = -1
-  let rd1 = -1
-  let rd2 = -1
-  meas tran vmax max v(xdut.ip) from=$&from1 to=$tend
-  meas tran vmin min v(xdut.ip) from=$&from1 to=$tend
-  meas tran rd1 avg reading from=$&from1 to=$&from2
-  meas tran rd2 avg reading from=$&from2 to=$tend
-  let amp = (vmax - vmin)/2
-  let drift = abs(rd2 - rd1)
-  if (vmax > vmin) & (amp > 0.05) & (drift < 2m)
-    let err = 100*(rd2 - amp)/amp
-    echo "window to $tend: tank $&amp V peak, reading $&rd2 V, error $&err %"
+  let max1 = -1
+  let min1 = -1
+  let max2 = -1
+  let min2 = -1
+  let out1 = -1
+  let out2 = -1
+  let ref1 = -1
+  let ref2 = -1
+  meas tran max1 max v(xdut.ip) from=$&from1 to=$&from2
+  meas tran min1 min v(xdut.ip) from=$&from1 to=$&from2
+  meas tran max2 max v(xdut.ip) from=$&from2 to=$tend
+  meas tran min2 min v(xdut.ip) from=$&from2 to=$tend
+  meas tran out1 avg v(det_out) from=$&from1 to=$&from2
+  meas tran out2 avg v(det_out) from=$&from2 to=$tend
+  meas tran ref1 avg v(det_ref) from=$&from1 to=$&from2
+  meas tran ref2 avg v(det_ref) from=$&from2 to=$tend
+  let amp1 = (max1 - min1)/2
+  let amp2 = (max2 - min2)/2
+  let reading2 = out2 - ref2
+  let out_moved = abs(out2 - out1)
+  let ref_moved = abs(ref2 - ref1)
+  let amp_moved = 100*abs(amp2 - amp1)/amp2
+  if (amp1 > 0.05) & (amp2 > 0.05) & (out1 > 0) & (ref1 > 0) & (out_moved < 2m) & (ref_moved < 2m) & (amp_moved < 1)
+    let err = 100*(reading2 - amp2)/amp2
+    echo "window to $tend: tank $&amp2 V peak, reading $&reading2 V, error $&err %"
     if abs($&err) > abs($worst)
       set worst = "$&err"
     end
     let count = $found + 1
     set found = "$&count"
   else
-    echo "window to $tend: reading moved $&drift V, amplitude $&amp V"
+    echo "window to $tend: det_out moved $&out_moved V, det_ref $&ref_moved V, amplitude $&amp_moved %"
   end
 end
 

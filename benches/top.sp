@@ -275,6 +275,7 @@ foreach code 0 7
     let pw = -idd*vsup*1e3
     set power_code0 = "$&pw"
   end
+  wrdata top_start_code{$code}.txt v(xdut.xrf.ip) v(xdut.xrf.in) v(xdut.xrf.qp) v(xdut.xrf.qn) v(en)
   destroy all
 end
 

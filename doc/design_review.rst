@@ -201,15 +201,21 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
    * - R19
      - The detector reads 60 to 80 % low in the whole circuit.
      - major
-     - Not fixed. Its bias now settles in about 8 ns, and det gives no
-       figure while its reading still moves.
-     - detector_error (det), stretch, not read
+     - Fixed. The held nodes started high and could fall only at the
+       sink current, so both pins slewed together, and body effect cost
+       the followers 7 %. The held nodes now start at vss, the followers
+       and replica sit in wells tied to their sources, and det reads
+       only once both pins and the amplitude hold (failure 44).
+     - detector_error (det) at the four corners, stretch, .ci/run of
+       commit CIRUN
    * - R20
      - With iref absent the buffers idle at their trip points and draw
        1.27 mW.
      - minor
-     - No change. The datasheet will state it.
-     - none
+     - No change. The datasheet states the supply current in each state
+       of the enable pins, and that iref must come before en.
+     - make supply (studies/supply.toml), outside CI, datasheet
+       section 5
    * - R21
      - Tank wiring resistance and inductance reach no row under a
        capacitance-only extraction.

@@ -609,3 +609,26 @@ alone, and starts the macro from seeded Gaussian samples every 50 ps over
 the first 30 ns, written as PWL sources, so the transient runs through
 without a stop. Leaving trrandom on for the whole run instead cost 772 CPU
 seconds at tt against 465 s.
+
+44. Detector reading low and never settled
+==========================================
+
+The detector read 57 to 75 % low on the extracted core, although it read
+within 7 % when driven alone. With en low its gate bias sat at vdd, so both
+held nodes and the 2 pF pins started near 0.85 V, and after en they could
+fall only at the 10 uA sink current, about 4 mV/ns. det_out and det_ref
+slewed down together for more than 100 ns, and the det bench took their
+steady difference for a settled reading. The bias divider is now switched
+at its top, so vbias and both held nodes sit at vss while en is low and
+settle from below through the followers. The followers' wells were on
+vss, and their source, one amplitude above the replica's, raised their
+threshold by body effect and cost 7 % of the reading at tt. The followers
+and the replica now sit in isolated p-wells tied to their sources. The
+sinks now carry 20 uA, so the pins settle within the bench's windows, and
+the followers are 6 times the replica's width, set by runs at the corners:
+8 times read 2 to 4 % high at tt and 4 to 16 % high at ss_hot, and 3 times
+read 20 % low at tt. The bench now gives a figure only when det_out,
+det_ref and the tank amplitude each hold over two 10 ns windows, and reads
+-3.6 % at tt, -3.5 % at ss_cold, +11.9 % at ss_hot and -7.7 % at ff_cold
+(runs of the det bench outside CI, later confirmed by the .ci/run of the
+commit that made the change).

@@ -7,36 +7,52 @@
 * follower cut off. The followers stay biased while en is high, since their
 * coupling caps sit on the tank, and test_en only switches the two held
 * nodes to the pins.
+*
+* The followers and the replica each sit in their own isolated p-well tied
+* to their source. With the wells on vss the followers, whose source sits
+* one amplitude above the replica's, lost about 7 % of the reading to body
+* effect. The held nodes can fall only at the sink current, so they are
+* pulled to vss while en is low and always settle from below.
 
 .subckt peak_det inp inn det_out det_ref ndet test_en en vdd vss
 
 * ---------------------------------------------------------------------------
+* enable
+* ---------------------------------------------------------------------------
+XMeip   enb   en       vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u
+XMein   enb   en       vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+
+* ---------------------------------------------------------------------------
 * follower gate bias
 * ---------------------------------------------------------------------------
-XRbt    vdd   vbias  vss  rppd  w=0.5u  l=28u   b=0           $ 15 kohm, 27 uA with the lower leg, 5 ns settling
-XRbb    vbias vbb    vss  rppd  w=0.5u  l=56u   b=0           $ 30 kohm, vbias = 2/3 vdd
-XMbs    vbb   en     vss  vss   sg13_lv_nmos  w=2u  l=0.13u   $ divider off with en
+XMbs    vbt   enb    vdd  vdd   sg13_lv_pmos  w=4u  l=0.13u   $ 40 mV drop at 27 uA, divider off with en
+XRbt    vbt   vbias  vss  rppd  w=0.5u  l=28u   b=0           $ 15 kohm, 27 uA with the lower leg, 5 ns settling
+XRbb    vbias vss    vss  rppd  w=0.5u  l=56u   b=0           $ 30 kohm, vbias = 2/3 vdd, vss with en low
 XCvb    vbias vss    cap_cmim  w=12u  l=12u                   $ 0.2 pF
 
 * ---------------------------------------------------------------------------
 * peak followers
 * ---------------------------------------------------------------------------
-XCgp    inp   gp     cap_cmim  w=10u  l=10u                   $ 150 fF, 50x the gate
+XCgp    inp   gp     cap_cmim  w=10u  l=10u                   $ 150 fF, 10x the gate
 XCgn    inn   gn     cap_cmim  w=10u  l=10u
 XRgp    gp    vbias  vss  rppd  w=0.5u  l=38u   b=0           $ 20 kohm, 3 ns with the coupling cap, 1 % of the tank loss
 XRgn    gn    vbias  vss  rppd  w=0.5u  l=38u   b=0
-XMfp    vdd   gp     pk   vss  sg13_lv_nmos  w=8u  l=0.13u     $ 8x the replica, which matches the peak current
-XMfn    vdd   gn     pk   vss  sg13_lv_nmos  w=8u  l=0.13u
-XMsk    pk    ndet   vss  vss  sg13_lv_nmos  w=1u  l=0.5u      $ 10 uA, 8 mV droop a period
+XMfp    vdd   gp     pk   pk   sg13_lv_nmos  w=6u  l=0.13u     $ 6x the replica, centres the reading over the corners
+XMfn    vdd   gn     pk   pk   sg13_lv_nmos  w=6u  l=0.13u
+XIfw    pk    vdd    vss  isolbox  w=10u  l=10u               $ both followers' well
+XMsk    pk    ndet   vss  vss  sg13_lv_nmos  w=2u  l=0.5u      $ 20 uA, 5 ns to settle into the pin's 2 pF
 XChold  pk    vss    cap_cmim  w=18u  l=18u                   $ 0.5 pF hold
+XMpr    pk    enb    vss  vss  sg13_lv_nmos  w=1u  l=0.13u     $ held low with en
 
 * ---------------------------------------------------------------------------
 * replica at the bias point
 * ---------------------------------------------------------------------------
-XMrp    vdd   vbias  rf   vss  sg13_lv_nmos  w=1u  l=0.13u     $ 10 uA in 2 um, the followers' density at the peak
-XMrn    vdd   vbias  rf   vss  sg13_lv_nmos  w=1u  l=0.13u
-XMrk    rf    ndet   vss  vss  sg13_lv_nmos  w=1u  l=0.5u      $ 10 uA
+XMrp    vdd   vbias  rf   rf   sg13_lv_nmos  w=1u  l=0.13u     $ 20 uA in 2 um
+XMrn    vdd   vbias  rf   rf   sg13_lv_nmos  w=1u  l=0.13u
+XIrw    rf    vdd    vss  isolbox  w=6u  l=6u                 $ replica well
+XMrk    rf    ndet   vss  vss  sg13_lv_nmos  w=2u  l=0.5u      $ 20 uA
 XCref   rf    vss    cap_cmim  w=18u  l=18u
+XMrr    rf    enb    vss  vss  sg13_lv_nmos  w=1u  l=0.13u
 
 * ---------------------------------------------------------------------------
 * output switches
@@ -51,5 +67,7 @@ Cw_pk   pk    vss      10f
 Cw_rf   rf    vss      10f
 Cw_gp   gp    vss      2f
 Cw_gn   gn    vss      2f
+Cw_vbt  vbt   vss      2f
+Cw_enb  enb   vss      2f
 
 .ends peak_det

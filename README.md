@@ -50,7 +50,7 @@ The table below lists the leaf cells.
 | cml_div2 | CML master-slave divide-by-2, 4:1 hold-to-sense clock pairs |
 | cml2cmos | CML to rail-to-rail converter |
 | cmos_div2 | static transmission-gate divide-by-2 |
-| peak_det | AC-coupled NMOS peak followers and a replica, switched to the pins by test_en |
+| peak_det | AC-coupled NMOS peak followers and a replica, each in an isolated p-well tied to its source, held nodes at vss while en is low, switched to the pins by test_en |
 | mixer_load | two sg13_lv_nmos gates, W = 8 um, L = 0.13 um, and 20 fF of wire (bench side) |
 
 ### 1.1 Pins
@@ -226,53 +226,27 @@ The commands below cover the work.
 | `make layout` | draws the core into `build/layout/qvco_core.gds`, extracts it and joins its fingers |
 | `make layout-plot` | rewrites `doc/plots/qvco_core_layout.png` |
 | `make doc-plots` | rewrites `doc/plots/gmid.png` |
+| `make datasheet RUN_NAME="..."` | writes the results tables of this README and `doc/datasheet.rst` from the sign-off run in `build/signoff` and draws the datasheet's curves into `doc/plots`; with `SUPPLY_RUN=build/supply` and `SUPPLY_RUN_NAME` it also writes the supply-current table |
+| `make supply` | the supply bench (`benches/supply.sp`) at the four corners in each state of en, test_en and iref, outside CI (configuration `studies/supply.toml`) |
 
 `.ci/run` installs what the checks use and calls `make test`. `make tables` writes the gm/ID and delay tables into `build/tables/` at the four corners.
 
 ## 3 Results
 
-The table below gives each row of `signoff/powqo.limits.toml` and the project's own rows at the four corners, worst over codes, vtune ends or samples as each row states. Each figure comes from the extracted core (the drawn qvco_core with its wiring capacitance, every other block from its schematic), from one `signoff run signoff/powqo.toml`, the `.ci/run` of commit 59a88aa on a clean clone. The rows that the earlier `.ci/run` of commit 2602403 also held gave the same figures there, and the `.ci/run` of commit f766475, which adds the sequencer, gave every figure of the other rows unchanged. The sequencer's rows come from that run. seq_tb and seq_flow run once, and the sequencer's rows are held at tt alone, since no SPICE corner bears on them. The model rows come from the model with its parameters fitted to block runs on the same extracted RF section, and the phase noise is a Leeson estimate from the model. The figure in brackets is the schematic's with estimated wire loads, from the `.ci/run` of commit cd43a8e. Stretch rows gate nothing.
+The rows of `signoff/powqo.limits.toml` and the project's own rows are given below at the four corners, worst over codes, vtune ends or samples as each row states. Transistor figures come from the whole macro with the extracted core (the drawn qvco_core with its wiring capacitance, every other block from its schematic with estimated wire loads), except where the last column names the schematic blocks alone. The model rows come from the model with its parameters fitted to block runs on the same extracted RF section, and the phase noise is a Leeson estimate from the model. seq_tb and seq_flow run once, so the sequencer's rows are held at tt alone. Stretch rows gate nothing. The datasheet (`doc/datasheet.rst`) holds the same tables with the main curves.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| lo_swing_tt, lo_swing (%) | at least 90 | 105.6 (105.6) | 106.9 (107.0) | 100.1 (102.9) | 105.0 (105.1) |
-| tune_low (GHz) | at most 2.30 | 2.162 (2.170) | 2.087 (2.091) | 2.087 (2.093) | 2.246 (2.258) |
-| tune_high (GHz) | at least 2.58 | 2.710 (2.766) | 2.657 (2.699) | 2.638 (2.680) | 2.786 (2.857) |
-| tune_overlap (MHz) | at least 0 | 30.9 (36.9) | 40.0 (42.8) | 26.3 (32.9) | 31.9 (37.1) |
-| image_rejection (dB), worst of 16 | at least 26 | 37.8 (36.6) | 33.0 (34.9) | 35.6 (35.1) | 38.4 (38.0) |
-| startup_time (ns) | at most 100 | 30.9 (29.3) | 33.5 (32.5) | 69.4 (55.4) | 21.2 (20.6) |
-| quadrature_order (deg) | 85 to 95 | 90.10 (90.08) | 90.16 (90.01) | 90.14 (89.98) | 90.21 (89.94) |
-| pushing (MHz/V) | at most 40 | 10.8 (28.9) | 23.7 (36.7) | 6.9 (21.1) | 16.0 (29.5) |
-| divider_ratio | 15.99 to 16.01 | 16.0000 (16.0000) | 15.9999 (15.9999) | 16.0002 (16.0002) | 16.0000 (16.0000) |
-| power (mW), tt only | at most 10.5 | 9.68 (9.75) | | | |
-| buffer_startup (ns) | at most 100 | 25.8 (24.9) | 29.7 (28.6) | 63.9 (49.2) | 17.2 (17.2) |
-| buffer_stability (deg) | at least 45 | 61.9 (61.9) | 57.3 (57.3) | 60.2 (60.2) | 64.8 (64.8) |
-| startup_quadrature (deg), project row | 85 to 95 | 90.15 (89.94) | 90.19 (89.96) | 90.13 (90.04) | 90.08 (89.90) |
-| divider_ratio_top, project row | 15.99 to 16.01 | 15.9999 (16.0001) | 16.0001 (16.0000) | 16.0042 (15.9999) | 16.0000 (16.0000) |
-| divider_range (GHz), project row | at least 3.0 | 3.2 (3.2) | 3.0 (3.0) | 3.2 (3.0) | 3.2 (3.2) |
-| dead_tank, project row | at most 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| model_frequency (%), model against transistors | at most 1.5 | 0.22 | 0.16 | 0.07 | 0.41 |
-| model_table (%), project row | at most 0.05 | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
-| phase_noise (dBc/Hz), stretch, Leeson estimate from the model | at most -112 | -115.96 | -115.72 | -112.16 | -118.45 |
-| detector_error (%), stretch | at most 15 | not read | not read | not read | not read |
-| sequencer_failures, seq_tb in Icarus | at most 0 | 0 | | | |
-| sequencer_cases, seq_tb | at least 3 | 33 | | | |
-| sequencer_reset_unknowns, seq_tb reset test | at most 0 | 0 | | | |
-| sequencer_setup_slack (ns), routed, slow and fast Liberty, 5 % derate | at least 0 | 2.093 (slow) | | | |
-| sequencer_hold_slack (ns), as above | at least 0 | 0.078 (fast) | | | |
-| sequencer_route_violations, detailed route and antenna | at most 0 | 0 | | | |
-| selftest, project row, the sequencer's RTL against the whole macro | at most 0 | 0 | 0 | 0 | 0 |
+<!-- generated: results-powqo -->
+<!-- end: results-powqo -->
 
-The core alone, `signoff run signoff/qvco_core.toml` in the `.ci/run` of commit 59a88aa and again in that of f766475, passes DRC and LVS, catches its planted layout fault, and holds core_quadrature at 90.07 to 90.12 deg over codes 0 and 7 at the four corners.
+The drawn core alone, `signoff run signoff/qvco_core.toml`, gives the row below, besides DRC, LVS and its planted layout fault.
 
-The table below gives the selftest bench's counts in the `.ci/run` of commit f766475, on the whole macro with the extracted core, each against the I tank's frequency that the same run measured over the same 80 ns window. The expected count is that frequency over 16 times the window, and a count must lie within one of it. At every corner the sequencer ended with done high and fail low, and the div_out period times 16 agreed with the tank frequency within 0.01 MHz.
+<!-- generated: results-qvco-core -->
+<!-- end: results-qvco-core -->
 
-| Corner | Code 0 tank (GHz) | Count, expected | Code 7 tank (GHz) | Count, expected |
-|---|---|---|---|---|
-| tt | 2.5964 | 13, 12.98 | 2.1702 | 11, 10.85 |
-| ss_cold | 2.5400 | 13, 12.70 | 2.1001 | 11, 10.50 |
-| ss_hot | 2.5290 | 13, 12.65 | 2.0951 | 11, 10.48 |
-| ff_cold | 2.6693 | 14, 13.35 | 2.2533 | 11, 11.27 |
+The selftest bench's counts are given below, each against the I tank's frequency that the same run measured over the same 80 ns window. The expected count is that frequency over 16 times the window, and a count must lie within one of it.
+
+<!-- generated: selftest-counts -->
+<!-- end: selftest-counts -->
 
 The sequencer synthesises to 763 cells and is routed in 222 x 222 um at 39 % utilisation, in the same run. Its worst setup slack, 2.093 ns at slow Liberty, lies on the carry of the div_clk counter (edges[0] to edges[13]) at 200 MHz, and its worst hold slack, 0.078 ns at fast Liberty, from the count_min[11] input to the fail_range flip-flop, where the input's minimum delay is taken as zero. The Gray bus into the reference domain keeps 4.45 ns of its 5 ns bound.
 
@@ -315,7 +289,7 @@ Each bench is a plain ngspice deck in `benches/`, except five commands. model an
 | push | RF section, codes that reach 2.44 GHz | 7.4 | 7.9 | 7.4 | 4.8 | 5 | 7.9 |
 | div | taps and div16 from a tank model, three frequencies and a dead tank | 0.9 | 0.8 | 0.9 | 1.2 | 1 | 0.91 |
 | loops | AC loop gain of both self-biased stages | 1 s | 2 s | 2 s | 1 s | 0.2 | 1 s |
-| det | RF section at three reference currents, 170 ns | 3.4 | 3.5 | 3.0 | 4.1 | 2 | 3.9 |
+| det | RF section at three reference currents, 200 ns | 3.4 | 3.5 | 3.0 | 4.1 | 2 | 3.9 |
 | model | block runs on the RF section (35 operating points with AC), then the RF section from en over nine points, 240 ns | 5.7 | 5.3 | 4.9 | 5.7 | 5 | |
 | pnoise | .noise of the RF section at one bias point, Leeson estimate from the stored parameters | 7 s | 7 s | 7 s | 8 s | 0.5 | |
 | selftest | .noise of the whole macro, then the macro with the sequencer through d_cosim, 254 ns | 8.5 | 8.2 | 7.7 | 12.0 | 3 | |

@@ -1,0 +1,10 @@
+# Test sheet
+
+## 1 Results
+
+Text above the table stays.
+
+<!-- generated: results-case -->
+stale table
+
+Text below the table stays.
