@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SEED    ?= 7
 
@@ -141,17 +141,10 @@ unit: python-deps
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; \
 	exit $$status
 
-# every configuration, whole and side by side, then the open items
-# The core's configuration fills the cores that the macro's last runs leave
-# idle. Each log is printed whole once both have finished.
+# every configuration, whole, then the open items
 signoff: $(EXTRACTED)
-	@mkdir -p build; pids=""; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
-	    echo; echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -207,15 +207,17 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        and replica sit in wells tied to their sources, and det reads
        only once both pins and the amplitude hold (failure 44).
      - detector_error (det) at the four corners, stretch, .ci/run of
-       commit CIRUN
+       commit 2877a30
    * - R20
      - With iref absent the buffers idle at their trip points and draw
        1.27 mW.
      - minor
      - No change. The datasheet states the supply current in each state
-       of the enable pins, and that iref must come before en.
-     - make supply (studies/supply.toml), outside CI, datasheet
-       section 5
+       of the enable pins, and that iref must come before en. The supply
+       bench reads 2.01 mW at tt without iref, 0.52 to 3.82 mW over the
+       corners, most of it in the LO buffers.
+     - make supply (studies/supply.toml) on commit 2877a30, outside CI,
+       datasheet section 5
    * - R21
      - Tank wiring resistance and inductance reach no row under a
        capacitance-only extraction.

@@ -630,5 +630,4 @@ the followers are 6 times the replica's width, set by runs at the corners:
 read 20 % low at tt. The bench now gives a figure only when det_out,
 det_ref and the tank amplitude each hold over two 10 ns windows, and reads
 -3.6 % at tt, -3.5 % at ss_cold, +11.9 % at ss_hot and -7.7 % at ff_cold
-(runs of the det bench outside CI, later confirmed by the .ci/run of the
-commit that made the change).
+(.ci/run of commit 2877a30).

@@ -179,8 +179,21 @@ def test_four_significant_digits(text, shown):
     assert tables.figure_text(text) == shown
 
 
+@pytest.mark.parametrize("text, spec, shown", [
+    ("16.0002", {"min": 15.99, "max": 16.01}, "16.0002"),
+    ("15.9999", {"min": 15.99, "max": 16.01}, "15.9999"),
+    ("2.16180", {"max": 2.30}, "2.162"),
+    ("105.553", {"min": 90}, "105.55"),
+    ("-115.96", {"max": -112}, "-115.96"),
+    ("0.000217", {"max": 0.05}, "0.000217"),
+])
+def test_decimals_follow_the_limit(text, spec, shown):
+    assert tables.figure_text(text, spec) == shown
+
+
 def test_margin_in_the_decimals_shown():
-    assert tables.margin_text({"min": 90}, ("105.553", 105.553, None)) == "15.6"
+    assert tables.margin_text({"min": 90}, ("105.553", 105.553, None)) == "15.55"
+    assert tables.margin_text({"min": 15.99, "max": 16.01}, ("16.0002", 16.0002, None)) == "0.0098"
     assert tables.margin_text({"max": 0.05}, ("0.000222", 0.000222, None)) == "0.049778"
     assert tables.margin_text({"min": 15.99, "max": 16.01}, ("16.0", 16.0, None)) == "0.01"
 

@@ -196,18 +196,25 @@ def rounded(text, step):
     return Decimal(text).quantize(Decimal(1).scaleb(step), rounding=ROUND_HALF_UP)
 
 
-def figure_text(text):
-    """A printed number to 4 significant digits, never with more decimals
-    than it was printed with."""
+def figure_text(text, spec=None):
+    """A printed number to 4 significant digits, or to two decimals more
+    than its row's limit where that shows more, never with more decimals
+    than it was printed with. A ratio held to 15.99 therefore reads 16.0002,
+    not 16.00."""
     value = Decimal(text.strip())
     if value == 0:
         return "0"
     printed = value.normalize().as_tuple().exponent
-    step = max(value.adjusted() - SIGNIFICANT + 1, printed)
+    step = value.adjusted() - SIGNIFICANT + 1
+    if spec is not None:
+        limits = [decimals(number(spec[key])) for key in ("min", "max") if key in spec]
+        if limits:
+            step = min(step, -(max(limits) + 2))
+    step = max(step, printed)
     result = rounded(text, step)
 
     # rounding up to the next decade adds a digit
-    if result != 0 and result.adjusted() > value.adjusted():
+    if result != 0 and result.adjusted() > value.adjusted() and spec is None:
         result = rounded(text, max(step + 1, printed))
     return f"{result:f}"
 
@@ -228,7 +235,7 @@ def margin_text(spec, entry):
     """Margin in the decimals of the figure as the table shows it, or of
     the limit where that has more, so that a whole figure against 15.99
     does not read as a margin of 0."""
-    places = [decimals(figure_text(entry[0]))]
+    places = [decimals(figure_text(entry[0], spec))]
     places += [decimals(number(spec[key])) for key in ("min", "max") if key in spec]
     return f"{margin(spec, entry[1]):.{max(places)}f}"
 
@@ -270,7 +277,7 @@ def table_rows(corners, rows, values):
                 read.append(None)
                 continue
             entry = worst(spec, entries)
-            cells.append(figure_text(entry[0]))
+            cells.append(figure_text(entry[0], spec))
             read.append((corner, entry))
 
         if not read or None in read:
