@@ -141,10 +141,18 @@ unit: python-deps
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; \
 	exit $$status
 
-# every configuration, whole, then the open items
+# every configuration, whole and side by side, then the open items
+# signoff starts the macro's selftest runs last, and they leave most cores
+# idle at the end, so the core's configuration runs beside the macro's
+# rather than after it. Each log is printed whole once both have finished.
 signoff: $(EXTRACTED)
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo; echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

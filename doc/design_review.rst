@@ -238,7 +238,10 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        transistor per finger would have made the core 1186 transistors.
      - CI wall time and bench CPU with the extracted core, .ci/run of
        commit 2602403, and with the model and pnoise benches and the model
-       fault, .ci/run of commit 59a88aa
+       fault, .ci/run of commit 59a88aa. Met in the .ci/run of commit
+       f766475 (39.0 minutes, 224 CPU minutes), missed in those of 2877a30
+       (42.4 minutes, 270 CPU minutes) and c2bb71d (53.0 minutes, 305 CPU
+       minutes), on a day when the machine ran about 1.5 times slower.
    * - R23
      - The first start-up fix aimed at vpg's sink, not at the gate nodes.
      - major

@@ -328,29 +328,31 @@ Before commit 07b2520 the divider stopped at ss_hot_bcs, code 0 (2.88 GHz). Each
 
 ## 5 Benches
 
-Each bench is a plain ngspice deck in `benches/`, except five commands. model and pnoise are Python commands that write their own decks from `model/decks/`, and selftest writes its deck from `benches/selftest.sp` and compiles the sequencer with Icarus. seq_tb runs the Icarus testbench and seq_flow the stock OpenROAD flow, once each. The table gives what each runs and the wall time of one run in the `.ci/run` of commit f766475, with eight runs side by side on eight cores, so about one CPU each, beside the CPU budget of the plan for one run at tt and the same bench in the `.ci/run` of commit 2602403 at tt. The machine's speed varies between runs, so only runs taken together compare. The RF section holds about 440 PSP transistors, 159 of them in the extracted core with its 1004 wiring capacitors, and `[spice]` sets reltol to 1e-3.
+Each bench is a plain ngspice deck in `benches/`, except five commands. model and pnoise are Python commands that write their own decks from `model/decks/`, and selftest writes its deck from `benches/selftest.sp` and compiles the sequencer with Icarus. seq_tb runs the Icarus testbench and seq_flow the stock OpenROAD flow, once each. The table gives what each runs and the wall time of one run in two `.ci/run`s on clean clones, with eight runs side by side on eight cores, so about one CPU each: that of commit f766475, before the detector change, and that of commit c2bb71d, which ran the two configurations one after the other. The budget is the plan's CPU time for one run at tt. The RF section holds about 450 PSP transistors, 159 of them in the extracted core with its 1004 wiring capacitors, and `[spice]` sets reltol to 1e-3.
 
-| Bench | Runs | tt | ss_cold | ss_hot | ff_cold | Budget | CI of 2602403, tt |
-|---|---|---|---|---|---|---|---|
-| top | whole macro from en, codes 0 and 7, 112 ns each | 6.6 min | 6.6 | 6.3 | 7.1 | 5 | 7.6 |
-| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.4 | 3.4 | 3.1 | 3.6 | 3 | 3.3 |
-| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 7.8 | 7.2 | 6.5 | 7.9 | 8 | 9.2 |
-| irr | RF section at code 3, one sample, mean of 16 | 0.50 | 0.48 | 0.42 | 0.50 | 0.6 | 0.63 |
-| push | RF section, codes that reach 2.44 GHz | 7.4 | 7.9 | 7.4 | 4.8 | 5 | 7.9 |
-| div | taps and div16 from a tank model, three frequencies and a dead tank | 0.9 | 0.8 | 0.9 | 1.2 | 1 | 0.91 |
-| loops | AC loop gain of both self-biased stages | 1 s | 2 s | 2 s | 1 s | 0.2 | 1 s |
-| det | RF section at three reference currents, 200 ns | 3.4 | 3.5 | 3.0 | 4.1 | 2 | 3.9 |
-| model | block runs on the RF section (35 operating points with AC), then the RF section from en over nine points, 240 ns | 5.7 | 5.3 | 4.9 | 5.7 | 5 | |
-| pnoise | .noise of the RF section at one bias point, Leeson estimate from the stored parameters | 7 s | 7 s | 7 s | 8 s | 0.5 | |
-| selftest | .noise of the whole macro, then the macro with the sequencer through d_cosim, 254 ns | 8.5 | 8.2 | 7.7 | 12.0 | 3 | |
-| seq_tb | the sequencer in Icarus, 33 cases over the four corners' tables, once | 10 s | | | | 0.5 | |
-| seq_flow | stock OpenROAD flow on two threads and two timing runs, once | 2.4 | | | | 10 | |
-| core | RF section from en, codes 0 and 7, read once settled (configuration qvco_core) | 3.3 | 3.0 | 3.4 | 3.2 | 2 | 3.1 |
+| Bench | Runs | f766475: tt, ss_cold, ss_hot, ff_cold (min) | c2bb71d: tt, ss_cold, ss_hot, ff_cold (min) | Budget |
+|---|---|---|---|---|
+| top | whole macro from en, codes 0 and 7, 112 ns each | 6.6, 6.6, 6.3, 7.1 | 9.0, 9.2, 8.2, 9.5 | 5 |
+| mode | RF section, forced Q-leading start and bank step, codes 0 and 7 | 3.4, 3.4, 3.1, 3.6 | 4.4, 4.2, 3.7, 4.8 | 3 |
+| tune | RF section, one ladder over 8 codes and both vtune ends, 341 ns | 7.8, 7.2, 6.5, 7.9 | 10.0, 9.3, 8.8, 10.7 | 8 |
+| irr | RF section at code 3, one sample, mean of 16 | 0.50, 0.48, 0.42, 0.50 | 0.60, 0.56, 0.58, 0.63 | 0.6 |
+| push | RF section, codes that reach 2.44 GHz | 7.4, 7.9, 7.4, 4.8 | 9.5, 11.1, 10.0, 6.8 | 5 |
+| div | taps and div16 from a tank model, three frequencies and a dead tank | 0.9, 0.8, 0.9, 1.2 | 1.4, 1.3, 1.3, 1.5 | 1 |
+| loops | AC loop gain of both self-biased stages | under 0.1 | under 0.1 | 0.2 |
+| det | RF section at three reference currents, 170 ns, then 200 ns | 3.4, 3.5, 3.0, 4.1 | 6.0, 5.9, 5.1, 6.6 | 2 |
+| model | block runs on the RF section (35 operating points with AC), then the RF section from en over nine points, 240 ns | 5.7, 5.3, 4.9, 5.7 | 7.6, 7.2, 6.8, 8.1 | 5 |
+| pnoise | .noise of the RF section at one bias point and over 10 kHz to 10 MHz, Leeson estimate from the stored parameters | 0.1 each | 0.2, 0.2, 0.3, 0.2 | 0.5 |
+| selftest | .noise of the whole macro, then the macro with the sequencer through d_cosim, 254 ns | 8.5, 8.2, 7.7, 12.0 | 10.9, 10.4, 9.8, 15.9 | 3 |
+| seq_tb | the sequencer in Icarus, 33 cases over the four corners' tables, once | 0.2 | 0.3 | 0.5 |
+| seq_flow | stock OpenROAD flow on two threads and two timing runs, once | 2.4 | 2.9 | 10 |
+| core | RF section from en, codes 0 and 7, read once settled (configuration qvco_core) | 3.3, 3.0, 3.4, 3.2 | 5.1, 4.4, 5.3, 5.4 | 2 |
 
-The model bench's block runs take about 25 s of it at tt, and its nine transistor points the rest. vtune comes through 1 kohm and settles with a slow tail, so the points move it only twice and still need 240 ns, which puts the bench over its budget of 5 CPU minutes a corner. Its fault stops after the block runs. The selftest bench's ngspice runs took 505, 483, 453 and 717 CPU seconds (tt, ss_cold, ss_hot, ff_cold), against its budget of 3 CPU minutes. Its two windows must each be 80 ns for the counts of codes 0 and 7 to differ by two at every corner, and with the start and the settling after the bank step the run needs 254 ns of the whole macro. seq_flow took 192 CPU seconds in the flow and 1 s in its two timing runs. DRC of the core took 9 s, LVS 4 s and the extraction check 4 s.
+The machine ran about 1.5 times slower on the day of c2bb71d. The core bench, whose circuit did not change, took 1.5 to 1.7 times as long as in the run of f766475, and top at tt on the circuits before and after the detector change, run side by side outside CI on that day, took 9.3 and 9.7 minutes. The detector change itself adds about 4 % to a run of the whole circuit and lengthens det from 170 to 200 ns. The model bench's block runs take about 25 s of it at tt, and its nine transistor points the rest, since vtune comes through 1 kohm and settles with a slow tail. The selftest bench's two windows must each be 80 ns for the counts of codes 0 and 7 to differ by two at every corner, and with the start and the settling after the bank step the run needs 254 ns of the whole macro.
 
-signoff starts the runs in the order of the rows that read them, so selftest, whose row is the last, starts about 20 minutes into the spec check, and its run at ff_cold ends it. The whole `.ci/run` of commit f766475 on a clean clone took 39.0 minutes on eight cores and 224 minutes of CPU, against the budget of 45 minutes and 240 CPU minutes and the aim of 30 minutes. The spec check of `signoff/powqo.toml` took 1990 s, its faults 105 s, and the spec check of `signoff/qvco_core.toml` 205 s. Two earlier `.ci/run`s on clean clones, of commits 5b203e6 and ec33f8c, ran selftest over 296 ns with a 125 MHz reference, gave every row of both configurations the same figure, and took 44.6 and 44.7 minutes and 253 and 262 CPU minutes. The machine ran slower then, since every bench took longer, so only runs taken together compare. The `.ci/run` of commit 0aefc2c, before the sequencer, took 36.4 minutes and 240 CPU minutes, and that of 2602403 25.7 minutes and 173 CPU minutes. Every bench but tune, irr, div, loops, pnoise, seq_tb and seq_flow is over its budget of one run at tt, and the 30 minute aim is missed.
+signoff starts the runs in the order of the rows that read them, the rows of the locked limits first, so selftest, whose row is the project's own, starts last, and its run at ff_cold ends the spec check. Moving the project's rows into a file included ahead of the locked limits did not change that order. The `.ci/run` of commit c2bb71d, with the two configurations one after the other, took 53.0 minutes and 305 CPU minutes, its spec check of `signoff/powqo.toml` 2654 s, the faults 160 s and the spec check of `signoff/qvco_core.toml` 326 s. The `.ci/run` of commit 2877a30, with the same figures and the two configurations side by side, took 42.4 minutes and 270 CPU minutes. `make signoff` now runs the two side by side again. The budget is 45 minutes and 240 CPU minutes on eight cores, and the aim 30 minutes. The runs of f766475 (39.0 minutes, 224 CPU minutes) and of the commits before it show how much the machine's speed varies from day to day.
+
+What stands in the way of 30 minutes is the simulated time of the whole circuit. The spec check alone asks about 200 CPU minutes on a fast day, 25 minutes on eight cores if every core were busy to the end, and the selftest runs, 8 to 16 minutes each, start only when every other run has started. Every bench but tune, irr, div, loops, pnoise, seq_tb and seq_flow is over its budget of one run at tt.
 
 ## 6 Open items
 
-`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet. It is empty, since every row of both configurations is met and every part of the specification is built. Outside the rows, these design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.10 against 2 on the extracted core (model bench), 1.15 on the schematic (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns (schematic), power at tt is 9.75 mW against 9.5, the detector misses its 5 % aim at ss_hot and ff_cold, the CI run takes @CI2WALL@ minutes against the 30 minute aim (section 5), and most benches, selftest among them, are over their CPU budget of one run at tt. The crossed corners of section 4 were run on the schematic only, before the detector change. The supply current of the datasheet comes from `make supply`, outside CI. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
+`signoff/pending` lists every row that is not met, with its best figure, and every part not built yet. It is empty, since every row of both configurations is met and every part of the specification is built. Outside the rows, these design targets of the plan are not met: the core's small-signal start-up gain at ss_hot and code 7 is 1.10 against 2 on the extracted core (model bench), 1.15 on the schematic (`make startup-gain`), the PMOS gate nodes settle 30 ns after en at ss_cold against 20 ns (schematic), power at tt is 9.75 mW against 9.5, the detector misses its 5 % aim at ss_hot and ff_cold, the CI run takes 42.4 to 53.0 minutes against the 30 minute aim and the 45 minute budget (section 5), and most benches, selftest among them, are over their CPU budget of one run at tt. The crossed corners of section 4 were run on the schematic only, before the detector change. The supply current of the datasheet comes from `make supply`, outside CI. The design failures met so far are in `doc/failures.rst` and the review findings with their runs in `doc/design_review.rst`. The sizing tables in `build/tables/` are written by `tools/sizing_tables.py` at the four corners, and `doc/plots/gmid.png` by `tools/plot_gmid.py` through `make doc-plots`.
