@@ -141,19 +141,33 @@ unit: python-deps
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; fi; \
 	exit $$status
 
-# every configuration, whole and side by side, then the open items
-# signoff starts the macro's selftest runs last, and they leave most cores
-# idle at the end, so the core's configuration runs beside the macro's
-# rather than after it. Each log is printed whole once both have finished.
+# every configuration, whole, then the CPU time of each run and the open items
+# On eight cores or more the two configurations run side by side, so that
+# the core's runs fill the cores that the macro's last runs leave idle. On
+# fewer they run one after the other, since side by side each run would
+# take twice its time and come nearer its time-out. Each log is printed
+# whole once both have finished.
 signoff: $(EXTRACTED)
-	@mkdir -p build; pids=""; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	@mkdir -p build; rm -f build/cpu_samples.txt; \
+	$(PYTHON) tools/cpu_runs.py sample --root build/signoff --out build/cpu_samples.txt --pid $$$$ & sampler=$$!; \
+	status=0; \
+	if [ $$(nproc) -ge 8 ]; then \
+	    pids=""; \
+	    for config in $(CONFIGS); do \
+	        signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	    done; \
+	    for pid in $$pids; do wait $$pid || status=1; done; \
+	else \
+	    for config in $(CONFIGS); do \
+	        signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	    done; \
+	fi; \
+	kill $$sampler; wait $$sampler 2>/dev/null; \
 	for config in $(CONFIGS); do \
 	    echo; echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
+	echo; echo "CPU minutes of each run, sampled every second (build/cpu_samples.txt):"; \
+	$(PYTHON) tools/cpu_runs.py table build/cpu_samples.txt || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

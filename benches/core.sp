@@ -94,8 +94,11 @@ foreach code 0 7
   reset
 
   save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(en) v(xdut.vtail) v(xdut.vpg) v(xdut.xcore.xi.t) v(xdut.xcore.xq.t)
+  * Steps of up to 15 ps moved each code's I lead by 0.005 deg or less and
+  * its settling by 5 ns at most against 10 ps at the four corners. At 20 ps
+  * the slow start at ss_hot and code 7 had not settled 120 ns after en.
   stop when time > 31n
-  tran 10p 121n
+  tran 10p 121n 0 15p
   alter @inzi[trrandom] = [ 2 1 0 0 0 ]
   alter @inzq[trrandom] = [ 2 1 0 0 0 ]
   delete all

@@ -54,7 +54,10 @@ set num_threads=1
 set found = 0
 set worst = 0
 save v(xdut.ip) v(det_out) v(det_ref)
-tran 10p 200n 50n
+* Steps of up to 20 ps moved the figure by 0.06 % at ff_cold and by 0.01 %
+* at the other corners against 10 ps, far inside the 2 mV that each pin may
+* still move over a window.
+tran 10p 200n 50n 20p
 let reading = v(det_out) - v(det_ref)
 
 foreach tend 110n 155n 200n

@@ -57,8 +57,12 @@ Bstart_q  xdut.qp xdut.qn  i = 1m*sin(2*pi*finj*time)*(time < 2n)
 set num_threads=1
 
 * window from 11 to 19 ns, about 19 periods
+* Steps of up to 15 ps, written out on the 10 ps grid. Against 10 ps, every
+* sample below 45 dB read within 0.04 dB at the four corners, and two ff_cold
+* samples run at 5 ps agreed with both within 0.03 dB. 20 ps read the ff_cold
+* samples up to 4.6 dB high.
 save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd)
-tran 10p 19n 11n
+tran 10p 19n 11n 15p
 linearize v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd)
 let tank_i = v(xdut.ip) - v(xdut.in)
 let tank_q = v(xdut.qp) - v(xdut.qn)

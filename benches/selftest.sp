@@ -50,7 +50,10 @@ Iac     xdut.xrf.ip  xdut.xrf.in  dc 0 ac 1
 * ---------------------------------------------------------------------------
 * rst_n falls at time zero, so that the flops see a falling edge, and is
 * released before the first clock edge.
-Vclk    clk     0   pulse(0 {vdd} {clock_delay} 100p 100p {clock_high} {clock_period})
+* The reference is a sine, whose crossings of the bridge's threshold are the
+* edges. A pulse's four corners a period were breakpoints that held the
+* step near 10 ps for the whole run.
+Vclk    clk     0   sin({vdd/2} {vdd/2} {clock_frequency} {clock_start} 0 -90)
 Vrst    rst_n   0   pwl(0 {vdd} 100p 0 {reset_end} 0 {reset_end_edge} {vdd})
 Vstart  start   0   pwl(0 0 {start_time} 0 {start_time_edge} {vdd})
 
@@ -104,7 +107,10 @@ else
   save v(xdut.xrf.vtail) v(xdut.xrf.vpg) v(xdut.xrf.xcore.xi.t) v(xdut.xrf.xcore.xq.t)
   save v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
   save v(s_order) v(s_range) v(s_fc2) v(s_fc1) v(s_fc0) v(s_fail) v(s_done) v(s_busy)
-  tran 10p {stop_time}
+  * Steps of up to 20 ps. Each count is judged against the tank frequency
+  * that this run reads over the same window, so the step's frequency error
+  * cancels, and every window must still prove itself settled.
+  tran 10p {stop_time} 0 20p
   set wr_singlescale
   set wr_vecnames
   wrdata {data} xdut.xrf.ip xdut.xrf.in div_out clk test_en b2 b1 b0
