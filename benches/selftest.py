@@ -346,9 +346,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     image = compile_rtl(folder)
 
-    # the sine rises through half the supply 50 ps after CLOCK_DELAY, where
-    # a pulse with 100 ps edges would
-    timing = {"vvp": image, "clock_frequency": 1/CLOCK_PERIOD,
+    # ngspice reads the .model line in lower case, path and all, so the image
+    # is named relative to the run folder, where ngspice runs. The sine rises
+    # through half the supply 50 ps after CLOCK_DELAY, where a pulse with
+    # 100 ps edges would.
+    timing = {"vvp": image.name, "clock_frequency": 1/CLOCK_PERIOD,
               "clock_start": CLOCK_DELAY + 50e-12 - CLOCK_PERIOD/4,
               "reset_end": RESET_END, "reset_end_edge": RESET_END + 100e-12,
               "start_time": START_TIME, "start_time_edge": START_TIME + 100e-12,

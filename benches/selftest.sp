@@ -84,6 +84,11 @@ Rb0     b0_s    b0      500
 * 50 ps delay for the input buffer of a standard cell.
 .model cmos_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device sits, which held
+* the step near 10 ps in this run alone. The analog part keeps the 7 that
+* every other bench integrates with.
+.option xtrtol=7
+
 * 200 ps, the clock to output delay of a library flip-flop
 .model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=200p
 
@@ -109,7 +114,8 @@ else
   save v(s_order) v(s_range) v(s_fc2) v(s_fc1) v(s_fc0) v(s_fail) v(s_done) v(s_busy)
   * Steps of up to 20 ps. Each count is judged against the tank frequency
   * that this run reads over the same window, so the step's frequency error
-  * cancels, and every window must still prove itself settled.
+  * cancels, and every window must still prove itself settled. At the four
+  * corners the run gave no failure, as at 10 ps.
   tran 10p {stop_time} 0 20p
   set wr_singlescale
   set wr_vecnames

@@ -631,3 +631,29 @@ read 20 % low at tt. The bench now gives a figure only when det_out,
 det_ref and the tank amplitude each hold over two 10 ns windows, and reads
 -3.6 % at tt, -3.5 % at ss_cold, +11.9 % at ss_hot and -7.7 % at ff_cold
 (.ci/run of commit 2877a30).
+
+45. Self-test counts one short when it shares top's start
+=========================================================
+
+To save a start of the whole macro, top's run at code 0 and vtune 0.2 V
+was extended into the self-test, with the sequencer through d_cosim taking
+over band and test_en and the same measurements read up to 112 ns. Top's
+figures came out as before, but in three of the four windows at tt and
+ss_cold the sequencer's count was one below the div_out edges that the run
+shows inside the window (12 against 13 at ss_cold and code 0, 10 against 11
+at tt and code 7), so the selftest row failed. The clock edges, the band
+step and the count register's updates fell exactly where they fall in the
+selftest bench's own run, which counts every edge, so a div_out edge was
+lost inside Icarus. Moving every read of the circuit after the transient
+did not change the counts, and the cause was not found. top stays a plain
+deck that carries no co-simulation, since five locked rows and two of the
+project's read it, and the self-test keeps its own start from the operating
+point (trial runs outside CI on the circuits of commit 53c6284).
+
+Trial runs in folders whose path held a capital letter lost Icarus
+altogether ("mismatched XSPICE/co-simulator input counts: 4/0"), because
+ngspice takes the .model line in lower case, path included, and Icarus then
+found no file to load. A clone in such a folder would have failed the
+selftest row in the same way. selftest.py now names the image relative to
+the run folder, where ngspice runs, and a run in a folder named in capitals
+loaded Icarus.

@@ -189,13 +189,15 @@ against the whole macro with the extracted core at every corner. Its
 reference runs at 250 MHz, so that two windows fit into 254 ns of transistor
 simulation, with CODE_STEP 7 (codes 0 and 7), 9 cycles of settling and a
 window of 20 cycles (80 ns), the shortest in which the two codes differ by
-two counts at every corner. Each count must lie within one count of the
-tank frequency that the same run measures over the same window, once the
-run shows the window settled. seq_flow takes the sequencer through the
-kit's stock OpenROAD flow (`logic/flow/`) with clk at 31.25 ns, div_clk at
-5 ns, the Gray bus into the reference domain bounded to one div_clk period,
-and a 5 % derate, then times the routed design at slow and fast Liberty,
-one corner at a time.
+two counts at every corner. The reference is a sine, whose crossings the
+input bridge takes as edges, because the corners of a pulse are breakpoints
+that held the analog step near 10 ps. Each count must lie within one count
+of the tank frequency that the same run measures over the same window, once
+the run shows the window settled. seq_flow takes the sequencer through the
+kit's stock OpenROAD flow (`logic/flow/`) with clk at 31.25 ns, div_clk at 5
+ns, the Gray bus into the reference domain bounded to one div_clk period,
+and a 5 % derate, then times the routed design at slow and fast Liberty, one
+corner at a time.
 
 The step from code 0 to code 7 in selftest is the largest that the bank can
 take. At ss_hot the I tank's amplitude nearly collapses for about 12 ns and
