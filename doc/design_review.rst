@@ -12,7 +12,8 @@ the faults below. A second reading of the plan and the requirements gave the
 cases C1 to C4. The first cut was then reviewed from its netlists, its
 waveforms and runs outside CI, which gave R13 to R25, and the drawn core
 from its netlists, layout and runs outside CI, which gave R26 and R27. The
-plan was corrected
+plan beyond the specification was read once more, which gave R28 to R34,
+and R34 is covered here. The plan was corrected
 for each finding, and no limit of the specification was eased. A finding
 marked open has no passing run yet.
 
@@ -281,6 +282,20 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - major
      - Exit code 5 fails ``make unit``.
      - ``make unit`` in the .ci/run of commit 59a88aa
+   * - R34
+     - The work beyond the specification spends CI time that the budget
+       does not have. A run of ``signoff run signoff/powqo.toml --release``
+       on commit 53c6284, alone on a machine about 1.8 times slower than
+       the fastest seen, took 382 CPU minutes and failed on selftest's
+       20-minute time-out at ff_cold.
+     - major
+     - Every time-out at least three times the longest run. irr, det, core
+       and selftest at longer steps where every corner's figures held, and
+       selftest at trtol 7 with a sine reference. ``make signoff`` prints
+       the CPU time of every run. The 160 CPU minute target is missed
+       (213.4), since top, tune, push, model and mode keep 10 ps.
+     - CPU and wall time of the whole .ci/run and of each bench, README
+       section 5, .ci/run of commit fb67790
    * - C1
      - Every row is judged on schematics, so extra layout capacitance or
        unequal I and Q routing would pass unseen.

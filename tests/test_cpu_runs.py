@@ -31,6 +31,14 @@ def test_last_reading_of_each_process_counts():
     assert benches[("powqo", "top")]["last"] == pytest.approx(120.0)
 
 
+def test_longest_run_is_the_longest_folder_not_the_bench():
+    # irr's two samples span 60 s each, the bench 120 s
+    irr = cpu_runs.table(samples())[("powqo", "irr")]
+    assert irr["longest"] == pytest.approx(60.0)
+    assert irr["last"] - irr["first"] == pytest.approx(120.0)
+    assert cpu_runs.table(samples())[("powqo", "top")]["longest"] == pytest.approx(120.0)
+
+
 def test_mismatch_samples_add_into_their_corner():
     irr = cpu_runs.table(samples())[("powqo", "irr")]
     assert irr["cpu"]["ss_hot"] == pytest.approx(32.0 + 30.5)

@@ -7,8 +7,8 @@
 `sample` polls /proc while a process runs and writes one line a process
 and poll: the poll time, pid, command, user plus system seconds and the run
 folder. `table` adds the last reading of every process into its run, groups
-the runs by bench and corner, and prints them with the busy cores of each
-minute.
+the runs by bench and corner, and prints them with each bench's longest run
+and the busy cores of each minute.
 """
 
 import argparse
@@ -127,10 +127,12 @@ def runs(rows):
 def table(rows):
     """CPU seconds by (configuration, bench) and corner, with the first
     start and the last end of each bench in seconds from the first
-    sample, and the number of mismatch samples of each corner."""
+    sample, the runs of each corner, and the longest time from the first
+    to the last sample of any one run folder."""
     start = min(row[0] for row in rows)
     benches = defaultdict(lambda: {"cpu": defaultdict(float), "runs": defaultdict(set),
-                                   "first": float("inf"), "last": 0.0})
+                                   "first": float("inf"), "last": 0.0, "longest": 0.0})
+    spans = defaultdict(lambda: [float("inf"), 0.0])
     for (pid, command), entry in runs(rows).items():
         config, bench, corner = run_key(entry["folder"])
         record = benches[(config, bench)]
@@ -138,6 +140,11 @@ def table(rows):
         record["runs"][corner].add(entry["folder"])
         record["first"] = min(record["first"], entry["first"] - start)
         record["last"] = max(record["last"], entry["last"] - start)
+        span = spans[entry["folder"]]
+        span[0], span[1] = min(span[0], entry["first"]), max(span[1], entry["last"])
+    for folder, (first, last) in spans.items():
+        record = benches[run_key(folder)[:2]]
+        record["longest"] = max(record["longest"], last - first)
     return benches
 
 
@@ -165,7 +172,7 @@ def print_table(rows, out=sys.stdout):
     benches = table(rows)
     total = 0.0
     out.write(f"{'configuration':<14} {'bench':<28} {'start':>6} {'end':>6}  "
-              + " ".join(f"{corner:>8}" for corner in CORNERS) + f" {'other':>8} {'sum':>8} {'runs':>5}\n")
+              + " ".join(f"{corner:>8}" for corner in CORNERS) + f" {'other':>8} {'sum':>8} {'runs':>5} {'longest':>8}\n")
     for (config, bench), record in sorted(benches.items(), key=lambda item: item[1]["first"]):
         cpu = record["cpu"]
         other = sum(seconds for corner, seconds in cpu.items() if corner not in CORNERS)
@@ -173,7 +180,8 @@ def print_table(rows, out=sys.stdout):
         total += bench_total
         cells = " ".join(f"{cpu[corner]/60:8.2f}" if corner in cpu else f"{'':>8}" for corner in CORNERS)
         out.write(f"{config:<14} {bench:<28} {record['first']/60:6.1f} {record['last']/60:6.1f}  "
-                  f"{cells} {other/60:8.2f} {bench_total/60:8.2f} {sum(map(len, record['runs'].values())):5d}\n")
+                  f"{cells} {other/60:8.2f} {bench_total/60:8.2f} {sum(map(len, record['runs'].values())):5d} "
+                  f"{record['longest']/60:8.1f}\n")
     out.write(f"total CPU {total/60:.1f} min\n")
     cores = busy_cores(rows)
     out.write("busy cores by minute: " + " ".join(f"{value:.1f}" for value in cores) + "\n")
