@@ -143,10 +143,10 @@ unit: python-deps
 
 # every configuration, whole, then the CPU time of each run and the open items
 # On eight cores or more the two configurations run side by side, so that
-# the core's runs fill the cores that the macro's last runs leave idle. On
-# fewer they run one after the other, since side by side each run would
-# take twice its time and come nearer its time-out. Each log is printed
-# whole once both have finished.
+# the core's few runs overlap the macro's instead of adding to the wall
+# time. On fewer they run one after the other, since side by side each run
+# would take twice its time and come nearer its time-out. Each log is
+# printed whole once both have finished.
 signoff: $(EXTRACTED)
 	@mkdir -p build; rm -f build/cpu_samples.txt; \
 	$(PYTHON) tools/cpu_runs.py sample --root build/signoff --out build/cpu_samples.txt --pid $$$$ & sampler=$$!; \

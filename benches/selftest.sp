@@ -51,8 +51,8 @@ Iac     xdut.xrf.ip  xdut.xrf.in  dc 0 ac 1
 * rst_n falls at time zero, so that the flops see a falling edge, and is
 * released before the first clock edge.
 * The reference is a sine, whose crossings of the bridge's threshold are the
-* edges. A pulse's four corners a period were breakpoints that held the
-* step near 10 ps for the whole run.
+* edges, because a pulse's four corners a period are breakpoints that cut
+* the step.
 Vclk    clk     0   sin({vdd/2} {vdd/2} {clock_frequency} {clock_start} 0 -90)
 Vrst    rst_n   0   pwl(0 {vdd} 100p 0 {reset_end} 0 {reset_end_edge} {vdd})
 Vstart  start   0   pwl(0 0 {start_time} 0 {start_time_edge} {vdd})

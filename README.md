@@ -370,7 +370,7 @@ The table below gives the CPU minutes of one run at each corner, with irr's 16 s
 
 The final `.ci/run`, of commit fb67790 on a clean clone with an empty HOME, took 31.6 minutes and 213.4 CPU minutes (user 212.3 and system 1.1), and gave SIGNOFF PASS for both configurations. The `.ci/run` of commit a71358b, whose self-test still integrated with trtol 1, took 34.4 minutes and 201.7 CPU minutes shortly before, and that of commit 53c6284 took 57.5 minutes and 269.8 CPU minutes beside other simulations. The machine's speed moved between the runs. top, tune, mode, push, div and model, whose decks did not change, took 149.7, 120.5 and 143.6 CPU minutes in the runs of 53c6284, a71358b and fb67790, and top at tt alone 8.6, 6.2 and 7.4 minutes (6.6 in the run of commit f766475). At the speed of the final run the changes of section 5.1 saved about 45 CPU minutes, 17 % of the run: 13 in irr, 8 in det, 4 in core and 18 in selftest.
 
-signoff starts the runs in the order of the rows that read them, so selftest, whose row is the project's own, starts last. In the final run it started 23.6 minutes in and ended 5.3 minutes later. From minute 25 on fewer than five cores were busy (4.9, 3.9, 2.9 and 1.2 in the four minutes before the faults), and the faults took the last 2.1 minutes on one to four cores. On eight cores or more `make signoff` runs the two configurations side by side, so the core's runs take cores that the macro's runs leave idle. On fewer it runs them one after the other, so that no run shares a core and each stays far inside its time-out. Every time-out is at least three times the longest run of the final `.ci/run`, and of that of a71358b, whose selftest run at ff_cold took 11.2 minutes.
+signoff starts the runs in the order of the rows that read them, so selftest, whose row is the project's own, starts last. In the final run it started 23.6 minutes in and ended 5.3 minutes later. From minute 25 on fewer than five cores were busy (4.9, 3.9, 2.9 and 1.2 in the four minutes before the faults), and the faults took the last 2.1 minutes on one to four cores. On eight cores or more `make signoff` runs the two configurations side by side, so the core's four runs overlap the macro's instead of adding to the wall time. On fewer it runs them one after the other, so that no run shares a core and each stays far inside its time-out. Every time-out is at least three times the longest run of the final `.ci/run`, and of that of a71358b, whose selftest run at ff_cold took 11.2 minutes.
 
 The target is 160 CPU minutes (goal 120) for the whole `.ci/run` and 30 minutes on eight cores, and the final run missed both. The five benches that keep 10 ps hold 139 of its 213 CPU minutes: push 34, tune 32, top 29, model 25 and mode 19. Three more attempts gave nothing. Looser Newton tolerances (vntol 1e-5 or 1e-4, abstol 1e-10, reltol 2e-3) cut irr's iterations by 3 to 6 % only. irr's window moved to start at 5 or 7 ns left the amplitude moving by 2.6 to 2.9 %, and 14 of 16 ss_cold samples failed their check. top's start at code 0, carried on into the self-test to save a start of the whole macro, lost a count (`doc/failures.rst`, entry 45). On a two-core machine at the final run's speed the whole run would take about 110 minutes, just inside CI's 120, and on one 1.8 times slower it would not finish.
 
