@@ -136,9 +136,9 @@ corners of section 4 are the extremes of this table.
      - 105
      - C
    * - Reference current drawn from iref
-     -
      - 50
-     -
+     - 50
+     - 50
      - uA
    * - vtune
      - 0.2
@@ -170,6 +170,9 @@ corners of section 4 are the extremes of this table.
      - 100
      -
      - ps
+
+The figures hold with 50 uA drawn from iref. A reference 10 % low fails the
+start-up and LO swing rows at ss_hot and code 7.
 
 The mixer_load is two sg13_lv_nmos gates of W = 8 um and L = 0.13 um with
 20 fF of wire.

@@ -13,9 +13,9 @@ cases C1 to C4. The first cut was then reviewed from its netlists, its
 waveforms and runs outside CI, which gave R13 to R25, and the drawn core
 from its netlists, layout and runs outside CI, which gave R26 and R27. The
 plan beyond the specification was read once more, which gave R28 to R34,
-and R34 is covered here. The plan was corrected
-for each finding, and no limit of the specification was eased. A finding
-marked open has no passing run yet.
+and R34 is covered here. Runs of the whole macro outside CI gave R35. The
+plan was corrected for each finding, and no limit of the specification was
+eased. A finding marked open has no passing run yet.
 
 2. Findings
 ===========
@@ -296,6 +296,13 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
        (213.4), since top, tune, push, model and mode keep 10 ps.
      - CPU and wall time of the whole .ci/run and of each bench, README
        section 5, .ci/run of commit fb67790
+   * - R35
+     - The datasheet gave iref as 50 uA typical with no limits, but a
+       reference 10 % low fails startup_time and lo_swing at ss_hot and
+       code 7.
+     - minor
+     - The reference is stated as 50 uA minimum and maximum.
+     - none in CI
    * - C1
      - Every row is judged on schematics, so extra layout capacitance or
        unequal I and Q routing would pass unseen.

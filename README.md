@@ -61,7 +61,7 @@ The macro has the pins below. Digital inputs are 1.2 V CMOS levels from the chip
 |---|---|---|---|---|
 | vdd | supply | | 1.14 to 1.26 V (1.20 typical) | every block |
 | vss | ground | | 0 V | every block, and substrate |
-| iref | current input | vdd | 50 uA drawn out of the pin, pin near vdd - 0.62 V | reference of every bias, a sink to vss in the chip's bias block |
+| iref | current input | vdd | 50 uA drawn out of the pin, with no tolerance, pin near vdd - 0.62 V | reference of every bias, a sink to vss in the chip's bias block |
 | en | input | vdd | CMOS, 0 or vdd | oscillator on; low, every block draws leakage only |
 | test_en | input | vdd | CMOS, 0 or vdd | divider and detector on, with en high |
 | band0, band1, band2 | input | vdd | CMOS, 0 or vdd | bank code, band0 the LSB; 0 is the highest band and 7 the lowest |
