@@ -1,9 +1,12 @@
 POWQO det: peak detector against the tank amplitude
 * ---------------------------------------------------------------------------
-* det.sp  detector reading at three tank amplitudes
+* det.sp  detector reading from the smallest tank to the largest
 * ---------------------------------------------------------------------------
-* The amplitude is moved by stepping the reference current through 50, 65
-* and 80 uA in one run, rising so that the held nodes only have to charge.
+* One run steps through five tanks: the smallest of the macro (code 7,
+* vtune 0.9 V) from en, code 3 at vtune 0.55 V with the reference current
+* stepped through 50, 65 and 80 uA, and the largest tank at 50 uA (code 0,
+* vtune 0.2 V). Each step but the last raises the amplitude, so that the
+* held nodes charge through the followers, and the last changes it little.
 * The reading det_out - det_ref is compared with the single-ended peak of
 * ip once det_out, det_ref and the tank amplitude have each stopped moving
 * over two 10 ns windows. The difference alone is not enough, because both
@@ -17,18 +20,18 @@ POWQO det: peak detector against the tank amplitude
 * supplies and inputs
 * ---------------------------------------------------------------------------
 Vdd     vdd     0   {vdd}
-Iref    iref    0   pwl(0 50u 110n 50u 110.1n 65u 155n 65u 155.1n 80u)
+Iref    iref    0   pwl(0 50u 230n 50u 230.1n 65u 290n 65u 290.1n 80u 350n 80u 350.1n 50u)
 Ven     en_s    0   pulse(0 {vdd} 1n 100p 100p 1 2)
 Ren     en_s    en  500
 Vtest   test_s  0   {vdd}
 Rtest   test_s  test_en 500
-Vb0     b0_s    0   {vdd}
-Vb1     b1_s    0   {vdd}
-Vb2     b2_s    0   0
+Vb0     b0_s    0   pwl(0 {vdd} 350n {vdd} 350.1n 0)
+Vb1     b1_s    0   pwl(0 {vdd} 350n {vdd} 350.1n 0)
+Vb2     b2_s    0   pwl(0 {vdd} 170n {vdd} 170.1n 0)
 Rb0     b0_s    b0  500
 Rb1     b1_s    b1  500
 Rb2     b2_s    b2  500
-Vtune   vt_s    0   0.55
+Vtune   vt_s    0   pwl(0 0.9 170n 0.9 170.1n 0.55 350n 0.55 350.1n 0.2)
 Rtune   vt_s    vtune 1k
 
 * ---------------------------------------------------------------------------
@@ -53,14 +56,21 @@ Ikick   xdut.ip xdut.in pulse(0 100u 2n 50p 50p 300p 1)
 set num_threads=1
 set found = 0
 set worst = 0
+set codes = ( 7 3 3 3 0 )
+set tunes = ( 0.9 0.55 0.55 0.55 0.2 )
+set irefs = ( 50 50 65 80 50 )
 save v(xdut.ip) v(det_out) v(det_ref)
-* Steps of up to 20 ps moved the figure by 0.06 % at ff_cold and by 0.01 %
-* at the other corners against 10 ps, far inside the 2 mV that each pin may
-* still move over a window.
-tran 10p 200n 50n 20p
+* Steps of up to 20 ps moved each window's error by at most 0.08 points at
+* ff_cold and 0.02 at ss_cold and ss_hot against 10 ps, far inside the 2 mV
+* that each pin may still move over a window.
+tran 10p 430n 50n 20p
 let reading = v(det_out) - v(det_ref)
 
-foreach tend 110n 155n 200n
+* ---------------------------------------------------------------------------
+* the last two 10 ns windows of each tank
+* ---------------------------------------------------------------------------
+let case = 1
+foreach tend 170n 230n 290n 350n 430n
   let from1 = $tend - 20n
   let from2 = $tend - 10n
   let max1 = -1
@@ -87,18 +97,19 @@ foreach tend 110n 155n 200n
   let amp_moved = 100*abs(amp2 - amp1)/amp2
   if (amp1 > 0.05) & (amp2 > 0.05) & (out1 > 0) & (ref1 > 0) & (out_moved < 2m) & (ref_moved < 2m) & (amp_moved < 1)
     let err = 100*(reading2 - amp2)/amp2
-    echo "window to $tend: tank $&amp2 V peak, reading $&reading2 V, error $&err %"
+    echo "window to $tend (code $codes[$&case], vtune $tunes[$&case] V, iref $irefs[$&case] uA): tank $&amp2 V peak, reading $&reading2 V, error $&err %"
     if abs($&err) > abs($worst)
       set worst = "$&err"
     end
     let count = $found + 1
     set found = "$&count"
   else
-    echo "window to $tend: det_out moved $&out_moved V, det_ref $&ref_moved V, amplitude $&amp_moved %"
+    echo "window to $tend (code $codes[$&case], vtune $tunes[$&case] V, iref $irefs[$&case] uA): det_out moved $&out_moved V, det_ref $&ref_moved V, amplitude $&amp_moved %"
   end
+  let case = case + 1
 end
 
-if $found = 3
+if $found = 5
   echo "error_pct = $worst"
 end
 .endc

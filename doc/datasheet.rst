@@ -642,19 +642,29 @@ Every figure of the supply bench is listed below at each corner of the study, as
 =====================
 
 det_out - det_ref reads the single-ended peak amplitude of the I tank. Each
-tank node drives one follower gate through 150 fF, biased at 2/3 vdd
-through 20 kohm. The two followers charge a held node that a 20 uA sink
-discharges, and a replica follower at the gate bias gives det_ref, so the
-difference holds neither the gate bias nor the threshold. The followers and
-the replica each sit in an isolated p-well tied to their own source, to
-avoid body effect. While en is low both held nodes are pulled to vss, so a
-reading always settles from below through the followers. A falling
-amplitude is followed only at the sink current, about 8 mV/ns into the
-pins' 2 pF.
+tank node drives one follower gate through 0.3 pF, biased at 2/3 vdd
+through 20 kohm, so the gate sees 97 % of the tank. The two followers
+charge a held node that a 20 uA sink discharges, and a replica follower at
+the gate bias, with an 18 uA sink, gives det_ref, so the difference holds
+neither the gate bias nor the threshold. The followers conduct only near
+each peak, so each is made of six fingers of the replica's size and the
+replica runs at 5.4 times their average current density. As the amplitude
+grows the followers conduct over a narrower angle at a higher peak current
+and fall further short of the peak, so the reading runs from above the tank
+at the smallest amplitude of the macro to below it at the largest. The
+followers and the replica each sit in an isolated p-well tied to their own
+source, to avoid body effect. While en is low both held nodes are pulled to
+vss, so a reading always settles from below through the followers. A
+falling amplitude is followed only at the sink current, about 8 mV/ns into
+the pins' 2 pF.
 
-The table below gives the reading at three reference currents (50, 65 and
-80 uA) that set three amplitudes, each read once the pins and the tank
-amplitude have held for two 10 ns windows.
+The table below gives the reading at five tanks in one run: the smallest of
+the macro (code 7, vtune 0.9 V) from en, code 3 at vtune 0.55 V with the
+reference current raised through 50, 65 and 80 uA, and the largest at
+50 uA (code 0, vtune 0.2 V). The two higher reference currents lie outside
+the operating conditions of section 3 and serve only to raise the
+amplitude. Each tank is read once the pins and the tank amplitude have held
+for two 10 ns windows.
 
 .. generated: detector
 

@@ -657,3 +657,36 @@ found no file to load. A clone in such a folder would have failed the
 selftest row in the same way. selftest.py now names the image relative to
 the run folder, where ngspice runs, and a run in a folder named in capitals
 loaded Icarus.
+
+46. Detector reading high at the smallest tank
+==============================================
+
+At ss_hot, code 7 and vtune 0.9 V, the smallest tank of the macro (0.133 V
+peak), the detector read 0.187 V, 41 % high, on the RF section with the
+extracted core. The det bench held code 3 and raised the amplitude from
+50 uA of reference upwards, so its smallest tank was 0.215 V and it read
++11.9 % at worst. The det bench now reads the smallest tank first, from en,
+and then the largest (code 0, vtune 0.2 V) as well, and on the old detector
+it read +40.9 % there.
+
+The replica was one 1 um device a side against followers of one 6 um finger
+each. The narrow replica's threshold, raised by the narrow-width effect,
+added about 30 mV to the reading, which the sixfold width ratio had balanced
+against the followers' deficit at code 3, but which dominated a smaller
+tank. Driven alone by a sine at ss_hot, the followers made of six 1 um
+fingers took the error at 0.133 V from +41 % to +17 %. What remains is the
+followers' deficit, which grows with the amplitude because the followers
+conduct over a narrower angle at a higher peak current, so the error runs
+from high at the smallest tank to low at the largest. The coupling caps
+were doubled to 0.3 pF, so the gates see 97 % of the tank instead of 94 %,
+and the replica's sink was set to 18 uA, 5.4 times the followers' average
+current density, which brings the two ends to about +11 % and -14 %.
+
+Lower sinks (10 and 5 uA) and followers twice as wide, each with the ratio
+set again, gave no better spread over 0.133 to 0.45 V in the same sine runs
+(worst 12 to 14 % against 12.8 %), and the lower sinks settle the pins more
+slowly. The doubled coupling caps slowed the gate bias, whose charge after
+each step of the tank's common mode returns through the gate resistors and
+the bias divider, and the pins moved twice as far over the bench's last
+window. The divider now runs at 54 uA (7.5 and 15 kohm) in place of 27 uA.
+(Runs outside CI, on the RF section and on the detector alone.)

@@ -297,22 +297,39 @@ def test_selftest_counts(tmp_path):
 def test_detector_windows(tmp_path):
     block = tables.detector_block(bench_run(tmp_path) / "case" / "spec", CORNERS, RUN_NAME)["markdown"]
     headings, *rows = grid(block)
-    assert headings[:5] == ["Corner", "Window end (ns)", "Tank peak (V)", "Reading (V)", "Error (%)"]
+    assert headings[:8] == ["Corner", "Window end (ns)", "Code", "vtune (V)", "iref (uA)", "Tank peak (V)",
+                            "Reading (V)", "Error (%)"]
     assert [row[:2] for row in rows] == [[corner, end] for corner in CORNERS for end in ("110", "210", "310")]
-    assert rows[0] == ["tt", "110", "0.310", "0.304", "-1.9", "settled"]
-    assert rows[5][2:5] == ["0.411", "0.416", "1.3"]
+
+    # these logs name no tank, so its three cells are dashes
+    assert rows[0] == ["tt", "110"] + [tables.NOT_RUN]*3 + ["0.310", "0.304", "-1.9", "settled"]
+    assert rows[5][5:8] == ["0.411", "0.416", "1.3"]
 
     # the window that did not settle shows what moved and no reading
     unsettled = rows[3]
-    assert unsettled[2:5] == [tables.NOT_RUN]*3
-    assert unsettled[5] == "not settled, det_out moved 0.0029 V, det_ref 0.00065 V, amplitude 0.0138 %"
+    assert unsettled[5:8] == [tables.NOT_RUN]*3
+    assert unsettled[8] == "not settled, det_out moved 0.0029 V, det_ref 0.00065 V, amplitude 0.0138 %"
+
+
+def test_detector_names_each_tank(tmp_path):
+    windows = tables.read_detector(CASES / "results_tables_det_tanks.log")
+    assert list(windows) == ["170", "230"]
+    assert windows["170"] == ("settled", ("0.132824", "0.150211", "13.0914"), ("7", "0.9", "50"))
+    assert windows["230"][0] == "moved" and windows["230"][2] == ("0", "0.2", "50")
+
+
+def test_detector_fails_on_a_garbled_tank(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("window to 170n (code 7, vtune 0.9 V): tank 0.13 V peak, reading 0.15 V, error 13 %\n")
+    with pytest.raises(tables.TableError, match="line 1: tank 'code 7, vtune 0.9 V' does not parse"):
+        tables.read_detector(log)
 
 
 def test_detector_reads_the_older_unsettled_form(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("window to 70n: reading moved 0.0160137 V, amplitude 0.236518 V\n")
     assert tables.read_detector(log) == {"70": ("moved", [("reading moved", "0.0160137", "V"),
-                                                          ("amplitude", "0.236518", "V")])}
+                                                          ("amplitude", "0.236518", "V")], None)}
 
 
 def test_supply_figures(tmp_path, case_only):

@@ -300,7 +300,8 @@ SELFTEST_WINDOW = re.compile(rf"^code (\d+): window ({NUMBER}) to ({NUMBER}) ns,
 SELFTEST_TANK   = re.compile(rf"^code (\d+): tank ({NUMBER}) GHz, div_out times (\d+) ({NUMBER}) GHz$")
 SEQUENCER       = re.compile(r"^sequencer: (\w+ \d+(?:, \w+ \d+)*)$")
 
-DETECTOR_WINDOW = re.compile(r"^window to (\S+): (.*)$")
+DETECTOR_WINDOW = re.compile(r"^window to (\S+?)(?: \((.*)\))?: (.*)$")
+DETECTOR_CASE   = re.compile(rf"^code (\d+), vtune ({NUMBER}) V, iref ({NUMBER}) uA$")
 SETTLED         = re.compile(rf"^tank ({NUMBER}) V peak, reading ({NUMBER}) V, error ({NUMBER}) %$")
 MOVEMENT        = re.compile(rf"^(\w+(?: moved)?) ({NUMBER}) (V|mV|%)$")
 WINDOW_END      = re.compile(rf"^({NUMBER})([fpnum]?)s?$")
@@ -401,24 +402,32 @@ def window_end(text, path, index):
 
 
 def read_detector(path):
-    """Each window as its end in ns with the settled reading's numbers, or
-    with what moved when it did not settle."""
+    """Each window as its end in ns with the tank's code, vtune and iref
+    where the log names them, and the settled reading's numbers, or what
+    moved when it did not settle."""
     windows = {}
     for index, line in enumerate(read_log(path), start=1):
         match = DETECTOR_WINDOW.match(line)
         if not match:
             continue
-        end = window_end(match.group(1), path, index)
+        text, label, rest = match.groups()
+        end = window_end(text, path, index)
         if end in windows:
-            raise TableError(f"{path} line {index}: a second line for the window to {match.group(1)}")
-        settled = SETTLED.match(match.group(2))
+            raise TableError(f"{path} line {index}: a second line for the window to {text}")
+        case = None
+        if label is not None:
+            named = DETECTOR_CASE.match(label)
+            if not named:
+                raise TableError(f"{path} line {index}: tank {label!r} does not parse")
+            case = named.groups()
+        settled = SETTLED.match(rest)
         if settled:
-            windows[end] = ("settled", settled.groups())
+            windows[end] = ("settled", settled.groups(), case)
             continue
-        movements = [MOVEMENT.match(item) for item in match.group(2).split(", ")]
+        movements = [MOVEMENT.match(item) for item in rest.split(", ")]
         if None in movements or not any(item.group(1).endswith(" moved") for item in movements):
             raise TableError(f"{path} line {index}: {line!r} does not parse")
-        windows[end] = ("moved", [item.groups() for item in movements])
+        windows[end] = ("moved", [item.groups() for item in movements], case)
     if not windows:
         raise TableError(f"{path} holds no window line")
     return windows
@@ -428,15 +437,17 @@ def detector_block(spec, corners, run_name):
     rows = []
     for corner in corners:
         windows = read_detector(Path(spec) / "det" / corner / "run.log")
-        for end, (state, numbers) in windows.items():
+        for end, (state, numbers, case) in windows.items():
+            tank = list(case) if case else [NOT_RUN]*3
             if state == "settled":
-                tank, reading, error = numbers
-                rows.append([corner, end, fixed(tank, 3), fixed(reading, 3), fixed(error, 1), "settled"])
+                peak, reading, error = numbers
+                rows.append([corner, end, *tank, fixed(peak, 3), fixed(reading, 3), fixed(error, 1), "settled"])
             else:
                 moved = ", ".join(f"{label} {figure_text(value)} {unit}" for label, value, unit in numbers)
-                rows.append([corner, end, NOT_RUN, NOT_RUN, NOT_RUN, f"not settled, {moved}"])
+                rows.append([corner, end, *tank, NOT_RUN, NOT_RUN, NOT_RUN, f"not settled, {moved}"])
 
-    headings = ["Corner", "Window end (ns)", "Tank peak (V)", "Reading (V)", "Error (%)", "Settling"]
+    headings = ["Corner", "Window end (ns)", "Code", "vtune (V)", "iref (uA)", "Tank peak (V)", "Reading (V)",
+                "Error (%)", "Settling"]
     sentence = introduce("The detector reading in each window of the detector bench is listed below at every "
                          "corner against the single-ended peak of the tank", run_name,
                          "the RF section of the macro with the extracted core")

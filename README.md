@@ -50,7 +50,7 @@ The table below lists the leaf cells.
 | cml_div2 | CML master-slave divide-by-2, 4:1 hold-to-sense clock pairs |
 | cml2cmos | CML to rail-to-rail converter |
 | cmos_div2 | static transmission-gate divide-by-2 |
-| peak_det | AC-coupled NMOS peak followers and a replica, each in an isolated p-well tied to its source, held nodes at vss while en is low, switched to the pins by test_en |
+| peak_det | AC-coupled NMOS peak followers and a replica built of the same 1 um finger, each in an isolated p-well tied to its source, held nodes at vss while en is low, switched to the pins by test_en |
 | mixer_load | two sg13_lv_nmos gates, W = 8 um, L = 0.13 um, and 20 fF of wire (bench side) |
 
 ### 1.1 Pins
