@@ -683,10 +683,14 @@ and the replica's sink was set to 18 uA, 5.4 times the followers' average
 current density, which brings the two ends to about +11 % and -14 %.
 
 Lower sinks (10 and 5 uA) and followers twice as wide, each with the ratio
-set again, gave no better spread over 0.133 to 0.45 V in the same sine runs
-(worst 12 to 14 % against 12.8 %), and the lower sinks settle the pins more
-slowly. The doubled coupling caps slowed the gate bias, whose charge after
-each step of the tank's common mode returns through the gate resistors and
-the bias divider, and the pins moved twice as far over the bench's last
-window. The divider now runs at 54 uA (7.5 and 15 kohm) in place of 27 uA.
-(Runs outside CI, on the RF section and on the detector alone.)
+set again, gave a worst of 12.0 to 15.9 % against 12.8 % over each corner's
+range of tanks, driven alone by sines, and the lower sinks settle the pins
+more slowly, so the followers keep their 20 uA sink and their 6 um. The
+doubled coupling caps slowed the gate bias, whose charge after each step of
+the tank's common mode returns through the gate resistors and the bias
+divider, and the pins moved about 1.7 times as far over the bench's
+windows, 2.8 mV over the last 10 ns of the final tank at ss_hot against the
+bench's 2 mV. A bias divider of half the resistance (54 uA) took that only
+to 2.3 mV, for 0.06 mW more at tt, so the divider keeps its 27 uA and the
+bench gives the final tank 80 ns in place of 60. (Runs outside CI, on the
+RF section and on the detector alone.)

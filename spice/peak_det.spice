@@ -13,7 +13,7 @@
 * (one finger against six, 18 uA against 20 uA). Followers and replica are
 * built of the same 1 um finger, because a narrow replica beside wide
 * followers adds its narrow-width threshold shift to the reading, about
-* 30 mV, which at the smallest tank (0.13 V, ss_hot, code 7) read 40 % high.
+* 30 mV, which at the smallest tank (0.13 V, ss_hot, code 7) read 41 % high.
 *
 * The followers and the replica each sit in their own isolated p-well tied
 * to their source. With the wells on vss the followers, whose source sits
@@ -32,9 +32,9 @@ XMein   enb   en       vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u
 * ---------------------------------------------------------------------------
 * follower gate bias
 * ---------------------------------------------------------------------------
-XMbs    vbt   enb    vdd  vdd   sg13_lv_pmos  w=8u  l=0.13u   $ 40 mV drop at 54 uA, divider off with en
-XRbt    vbt   vbias  vss  rppd  w=0.5u  l=14u   b=0           $ 7.5 kohm, 54 uA with the lower leg
-XRbb    vbias vss    vss  rppd  w=0.5u  l=28u   b=0           $ 15 kohm, vbias = 2/3 vdd, vss with en low
+XMbs    vbt   enb    vdd  vdd   sg13_lv_pmos  w=4u  l=0.13u   $ 40 mV drop at 27 uA, divider off with en
+XRbt    vbt   vbias  vss  rppd  w=0.5u  l=28u   b=0           $ 15 kohm, 27 uA with the lower leg, 5 ns settling
+XRbb    vbias vss    vss  rppd  w=0.5u  l=56u   b=0           $ 30 kohm, vbias = 2/3 vdd, vss with en low
 XCvb    vbias vss    cap_cmim  w=12u  l=12u                   $ 0.2 pF
 
 * ---------------------------------------------------------------------------

@@ -105,6 +105,15 @@ def test_margin_by_hand():
     assert tables.margin({"min": 85, "max": 95}, 86.0) == 1.0
 
 
+def test_negative_figure_against_a_lone_positive_max():
+    assert tables.margin({"max": 15}, -14.0) == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert tables.margin({"max": 15}, -16.0) == pytest.approx(-1.0, rel=1e-9, abs=0)
+    assert tables.margin({"max": 15}, 11.0) == 4.0
+    entries = [("tt", -14.0), ("ss_hot", 11.0)]
+    for order in (entries, entries[::-1]):
+        assert tables.worst({"max": 15}, order) == ("tt", -14.0)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_min_and_max_rows(tmp_path, reverse):
     rows = markdown_rows(run_folder(tmp_path, reverse=reverse))

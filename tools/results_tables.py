@@ -176,6 +176,11 @@ def margin(spec, value):
         distances.append(value - spec["min"])
     if "max" in spec:
         distances.append(spec["max"] - value)
+
+    # signoff holds a negative figure to a lone positive max by its size,
+    # so an error of -14 % against 15 % is 1 point inside, not 29
+    if "min" not in spec and spec["max"] > 0 and value < 0:
+        distances.append(spec["max"] + value)
     return min(distances)
 
 
