@@ -13,9 +13,10 @@ cases C1 to C4. The first cut was then reviewed from its netlists, its
 waveforms and runs outside CI, which gave R13 to R25, and the drawn core
 from its netlists, layout and runs outside CI, which gave R26 and R27. The
 plan beyond the specification was read once more, which gave R28 to R34,
-and R34 is covered here. Runs of the whole macro outside CI gave R35. The
-plan was corrected for each finding, and no limit of the specification was
-eased. A finding marked open has no passing run yet.
+and R34 is covered here. Runs of the whole macro and of its RF section
+outside CI gave R35 and R36. The plan was corrected for each finding, and
+no limit of the specification was eased. A finding marked open has no
+passing run yet.
 
 2. Findings
 ===========
@@ -303,6 +304,13 @@ covers it. Benches are the decks in ``benches/`` run by ``signoff``.
      - minor
      - The reference is stated as 50 uA minimum and maximum.
      - none in CI
+   * - R36
+     - At ss_hot and code 7 the smallest tank (0.133 V) read 41 % high,
+       and det, held at code 3, never read it.
+     - minor
+     - Followers of six replica-size fingers, 0.3 pF coupling, 18 uA
+       replica sink (failure 46).
+     - detector_error (det), five tanks, .ci/run of commit aa07368
    * - C1
      - Every row is judged on schematics, so extra layout capacitance or
        unequal I and Q routing would pass unseen.
