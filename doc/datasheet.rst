@@ -643,7 +643,8 @@ Every figure of the supply bench is listed below at each corner of the study, as
 
 det_out - det_ref reads the single-ended peak amplitude of the I tank. Each
 tank node drives one follower gate through 0.3 pF, biased at 2/3 vdd
-through 20 kohm, so the gate sees 97 % of the tank. The two followers
+through 20 kohm, so the gate sees 97 % of the tank (RF section with the
+extracted core, runs outside CI on commit 2706c5d). The two followers
 charge a held node that a 20 uA sink discharges, and a replica follower at
 the gate bias, with an 18 uA sink, gives det_ref, so the difference holds
 neither the gate bias nor the threshold. The followers conduct only near

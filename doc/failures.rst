@@ -692,5 +692,6 @@ divider, and the pins moved about 1.7 times as far over the bench's
 windows, 2.8 mV over the last 10 ns of the final tank at ss_hot against the
 bench's 2 mV. A bias divider of half the resistance (54 uA) took that only
 to 2.3 mV, for 0.06 mW more at tt, so the divider keeps its 27 uA and the
-bench gives the final tank 80 ns in place of 60. (Runs outside CI, on the
-RF section and on the detector alone.)
+bench gives the final tank 80 ns in place of 60. Runs outside CI on the
+circuits of commits 47dd5e0 to aa07368: the RF section with the extracted
+core, and the detector alone from its schematic, driven by sines.

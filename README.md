@@ -302,7 +302,7 @@ The sequencer synthesises to 763 cells and is routed in 222 x 222 um at 39 % uti
 
 Every row is met at the four corners, the stretch rows included. The figures below come from the same run. Both band edges keep more than 2 % margin (tune_low 2.247 GHz at ff_cold, tune_high 2.639 GHz at ss_hot). Image rejection keeps 1.0 dB over the 32 dB design target, and pushing meets its 25 MHz/V target at every corner. startup_time keeps 11.1 ns to its 80 ns target at ss_hot. Power in test mode is 9.75 mW at tt, 8.07 mW at ss_cold, 8.00 mW at ss_hot and 11.47 mW at ff_cold (top), so the 9.5 mW design target at tt is missed by 0.25 mW. The two detectors, the I one and its dummy on Q, draw 0.16 mW of it at tt through their sinks and gate bias dividers whenever en is high. The tail keeps 0.25 to 0.39 V 20 ns after en (top). quadrature_order reads 90.09 to 90.18 deg, 25 ns after the bank step from code 7.
 
-The detector reads -12.1 % at tt, -14.0 % at ss_cold, +11.2 % at ss_hot and -13.2 % at ff_cold, worst over five tanks from 0.133 V peak (code 7, vtune 0.9 V, ss_hot), the smallest of the macro, to 0.410 V (code 3 with 80 uA of reference, ff_cold). It reads high at the smallest tank and low at the larger ones, because the followers conduct over a narrower angle at a higher peak current as the amplitude grows and fall further short of the peak. At ss_cold and code 0 the tank's upper peak, which the followers see, also stands 4 % below half its peak-to-peak swing, which the bench takes as the amplitude (a run outside CI). The 15 % limit is met, with 1.0 point to spare at ss_cold, and the 5 % aim is missed at every corner.
+The detector reads -12.1 % at tt, -14.0 % at ss_cold, +11.2 % at ss_hot and -13.2 % at ff_cold, worst over five tanks from 0.133 V peak (code 7, vtune 0.9 V, ss_hot), the smallest of the macro, to 0.410 V (code 3 with 80 uA of reference, ff_cold). It reads high at the smallest tank and low at the larger ones, because the followers conduct over a narrower angle at a higher peak current as the amplitude grows and fall further short of the peak. At ss_cold and code 0 the tank's upper peak, which the followers see, also stands 4 % below half its peak-to-peak swing, which the bench takes as the amplitude (RF section with the extracted core, a run outside CI on the circuits of commit 47dd5e0). The 15 % limit is met, with 1.0 point to spare at ss_cold, and the 5 % aim is missed at every corner.
 
 The model runs 0.07 to 0.41 % from the transistors at every corner, inside the 0.5 % aim. Its small-signal start-up gain is lowest at code 7, where it is 1.37 at tt, 1.33 at ss_cold, 1.10 at ss_hot and 1.62 at ff_cold. model_table is the rounding of the committed table to 10 kHz. The phase-noise estimate leaves out flicker upconversion and the PMOS gate bias nodes, whose frequency sensitivity the model does not hold, and takes the two tanks' noise as uncorrelated.
 
@@ -343,7 +343,7 @@ Every bench runs with a largest time step of 10 ps except four. Each of the four
 | core | 15 ps | 90.053, 90.058, 90.067, 90.025 deg at code 0, 90.063, 90.054, 90.052, 90.054 at code 7 | 90.049, 90.062, 90.065, 90.024 and 90.063, 90.055, 90.050, 90.053 deg | a settled reading may still move 0.1 deg over 10 ns |
 | selftest | 20 ps | no failure at any corner | no failure at any corner | each count is judged against the tank frequency that the same run reads |
 
-The det bench has since grown from three tanks in 200 ns to five in 430 ns (section 3). Checked again at 10 ps outside CI, on the circuits of commit 2706c5d, whose detector bias divider drew twice today's current, each window's error moved by at most 0.08 points at ff_cold and 0.02 at ss_cold and ss_hot.
+The det bench has since grown from three tanks in 200 ns to five in 430 ns (section 3). Checked again at 10 ps outside CI, on the RF section with the extracted core of commit 2706c5d, whose detector bias divider drew twice today's current, each window's error moved by at most 0.08 points at ff_cold and 0.02 at ss_cold and ss_hot.
 
 The selftest deck also sets xtrtol to 7, because ngspice cuts trtol from 7 to 1 wherever an XSPICE device sits, and it drives the reference as a sine, whose crossings are no breakpoints. With both, one run took 3.5 to 4.5 CPU minutes, against 7.0 to 12.0 before. The other benches moved by more at a longer step and keep 10 ps. At 20 ps top read t90 36.6 ns against 30.4 ns at tt and code 7, core did not settle at ss_hot and code 7 within 120 ns, and irr read the ff_cold samples up to 4.6 dB high. At 15 ps mode read 90.19 deg against 91.25 deg at ff_cold, and push read 14.6 against 10.1 MHz/V at tt and 30.1 against 22.6 MHz/V at ss_cold, since its search lands on another vtune. tune and the model's nine points keep 10 ps, since their frequencies already read about 0.19 % low there. These trial runs were made outside CI on the circuits of commit 53c6284.
 
